@@ -1,0 +1,67 @@
+# wrapsafe biquad
+
+The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for the telemetry path of a power-management chip on IHP SG13G2. It centres at 10 kHz with a Q of 5 and unity gain at f0, runs from one supply of 1.08 V to 1.32 V, and trims its own f0 at power-up.
+
+Two-integrator loops have a stationary nonlinear oscillation, held up by amplifier saturation and slew, that neither an AC analysis nor a transient from the operating point shows. We keep the amplifiers out of that region with a MOS clamp across each integrator capacitor. Power-up calibration runs the loop undamped on purpose and binary-searches a 6-bit capacitor code against a 1 MHz clock, so the clamps are exercised at every power-up.
+
+## Block diagram
+
+```
+            S_in   R_in 5M                         R12 1M
+ vin ──────/ ───/\/\/──┐                  ┌──────/\/\/───┐
+                       │    ┌─C1(code)─┐  │              │    ┌─C2(code)─┐
+            R31 1M     ├────┤ clamp1   ├──┤              ├────┤ clamp2   ├──┐
+ v3 ──┬────/\/\/───────┤    └─RQ 5M─S_Q┘  │              │    └──────────┘  │
+      └──C_lead────────┤                  │              │                  │
+                       n1 ──[OTA1 −]──────┴── v1 = vout   n2 ──[OTA2 −]─────┴── v2
+                    vcm ──[OTA1 +]                     vcm ──[OTA2 +]
+   v3 ──R_neg 10M──S_neg── n2        kick ──C_k 0.5p── n2        v2 ──[comparator]── logic
+
+                 R23 1M
+ v2 ──────────/\/\/──┬── n3 ──[OTA3 −]──┬── v3 = −v2
+                     └───── R33 1M ─────┘
+```
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V, one supply |
+| vin | analog in | signal at a DC level of vcm, at most 100 mV peak, source impedance up to 10 kΩ |
+| vout | analog out | band-pass output at a DC level of vcm, load up to 2 pF |
+| vcm | analog out | vdd/2 reference for the signal source. It must carry no current, DC or signal, so a source referred to it buffers it |
+| clk | digital in | 1 MHz calibration clock, which must run from the rise of rst_n until cal_done |
+| rst_n | digital in | asynchronous, low forces the safe state without a clock, and its rise starts a calibration |
+| cal_done | digital out | high once the code is final and damping is restored |
+| cal_err | digital out | high when a trial saw no oscillation twice |
+| trim[5:0] | digital out | the code in use |
+
+## Files
+
+| path | content |
+|---|---|
+| cells/ | one SPICE subcircuit a block: ota, clamp, bias, trim_array, comparator, biquad_core (the analog top) and biquad (the IP with its logic) |
+| rtl/biquad_cal.sv | calibration logic, synthesisable SystemVerilog |
+| benches/ | ngspice decks and the command benches with their measurement code |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code and the logic's own Icarus testbench |
+| doc/ | design review table, failure log, hazard record |
+
+## Build and test
+
+The project needs the machine's EDA image: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. On a fresh machine:
+
+```
+make setup
+make test
+```
+
+`make setup` installs the Python test runner and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `.ci/run` runs the same two steps.
+
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is where the filter is today.
+
+Other targets:
+- `make sim` runs the calibrated filter at the typical corner, from power-up with its logic, and prints its figures.
+- `make hazard` runs the recovery case at tt with and without the clamps and writes doc/hazard.rst. It is a record, not a gate.
