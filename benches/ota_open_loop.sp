@@ -205,12 +205,17 @@ ac dec 40 1 100meg
 let pm_min = 180
 foreach k 1 2 3 4 5
   unlet fc phc
+  let fc = -1
   let tv = -{$vplot}.v(n$k)/{$vplot}.v(g$k)
   let ti = i(vt$k)/(1 - i(vt$k))
   let tl = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   meas ac fc when tdb=0 fall=1
+  if fc < 0
+    echo "error: loop {$k} never crosses 0 dB"
+    quit 1
+  end
   meas ac phc find tph at=fc
   let pm = 180 + phc
   let fc_mhz = fc/1e6
