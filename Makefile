@@ -41,3 +41,7 @@ sim: rtl
 
 clean:
 	rm -rf build
+
+# Recovery at tt with and without the clamps, recorded in doc/hazard.rst
+hazard:
+	bash scripts/hazard.sh

@@ -43,6 +43,13 @@ def record(clamped, unclamped, day):
     for label, found in rows:
         lines.append("   * - %s" % label)
         lines += ["     - %s" % found[name] for name in FIELDS]
+    lines.append("")
+    for label, found in rows:
+        stays = float(found["settle_ms"]) >= 3.0
+        lines.append("With the %s the filter %s." % (
+            "clamps" if found is clamped else "clamps removed",
+            "stayed in the oscillatory mode to the end of the run" if stays
+            else "left the preload and settled within %s ms" % found["settle_ms"]))
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,19 @@
+import pytest
+
+import hazard_record
+
+CLAMPED = "recovery tt: fx=1, trim_code=21, preload1_v=0.6, preload2_v=-0.6, settle_ms=0.44, tail_mv=0.0001\n"
+RINGING = "recovery tt: trim_code=21, preload1_v=0.6, preload2_v=-0.6, settle_ms=3, tail_mv=410\n"
+
+
+def test_record_tells_the_two_runs_apart():
+    text = hazard_record.record(hazard_record.figures(CLAMPED), hazard_record.figures(RINGING), "day")
+    assert "With the clamps the filter left the preload and settled within 0.44 ms." in text
+    assert "With the clamps removed the filter stayed in the oscillatory mode" in text
+
+
+def test_missing_or_short_output_fails():
+    with pytest.raises(ValueError):
+        hazard_record.figures("no such line\n")
+    with pytest.raises(ValueError):
+        hazard_record.figures("recovery tt: trim_code=21, settle_ms=0.4\n")
