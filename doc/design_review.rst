@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added the last three rows. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands at tt on the schematic.
+The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added rows 12 to 14. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands.
 
-Results name the run that made them: ``signoff sim signoff/biquad.toml BENCH --corner tt`` on the schematic, in the session that last changed the table. RESULTS_NOTE
+Results come from the schematic. Rows with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session.
 
 .. list-table::
    :header-rows: 1
@@ -14,5 +14,88 @@ Results name the run that made them: ``signoff sim signoff/biquad.toml BENCH --c
      - severity
      - fix
      - test or run
-     - result at tt
-RESULT_ROWS
+     - result
+   * - 1
+     - At slow_cold near code 1, unselected bits parked between the summing node and vcm made the summing-node capacitance follow the code. The fixed lead could not cancel the excess phase, so Q reached 6.3 to 6.5 and the tone gain +2.1 dB.
+     - serious
+     - Each bit has one plate on the output. A series NMOS at the summing node selects it and a transmission gate shorts it to the output when it is not selected.
+     - ac.q at every corner, ac.q_code0 and ac.q_code63, calibration.gain_db
+     - Met. Q is 5.07 at tt, 5.30 at slow_cold and 5.03 at fast_hot. At tt Q is 5.13 at code 0 and 5.04 at code 63, 1.8 % apart. The tone gain at slow_cold is +0.42 dB.
+   * - 2
+     - At ss, -20 C and 1.08 V with bcs passives (code near 40), a selecting switch on the swinging output lost its gate drive at the calibration peak, and the undamped loop ran 16 % fast.
+     - serious at a crossing
+     - The series switch sits at vcm with L = 0.5 um, and Ron x C stays below 10 ns at slow_cold.
+     - trim_switch.ron_c_ns, and the crossing run
+     - Ron x C is 2.7 ns at tt and 5.0 ns at slow_cold in the trim_switch block run. The crossing run has not been made and is listed in signoff/pending.
+   * - 3
+     - At fast_hot a gate-driven clamp leaked 4.6 to 16 nS (Q 4.42 to 4.52) and passed only 0.25 uA at 0.38 V at the high knee.
+     - serious
+     - Source-driven clamps with the bulk on the rail and replica-biased gates.
+     - clamp_dc, ac.q at fast_hot, recovery.settle_ms, and recovery at ff, 85 C, 1.08 V
+     - At tt the clamp passes 0.064 nA at 0.10 V, 0.10 nS at rest and 0.9 uA by 0.371 V. At fast_hot it passes 0.212 nA at 0.10 V against the 0.2 nA budget, which is listed. Q at fast_hot is 5.03 and recovery takes 0.44 ms at tt. The crossing run has not been made.
+   * - 4
+     - A one-clock kick cancels its own charge and leaves about 1.4 mV. Trial 1 then timed out and cal_err rose on a healthy filter.
+     - serious
+     - The kick line is held high from reset and falls once. A trial that times out kicks again and repeats once before it clears the bit and sets cal_err.
+     - calibration.trial1_v2_mv and calibration.cal_err, and the logic's Icarus testbench
+     - Met. v2 reaches 112 mV in the first period of trial 1 at tt and 46 mV at slow_cold, and cal_err stays low at every corner.
+   * - 5
+     - At slow_cold, trials of a wait plus two full periods left 0.3 ms of margin.
+     - moderate
+     - A trial ends as soon as its count reaches 200. The bench's ramp and reset release are stated.
+     - calibration.settle_ms at every corner, and a run with a 1 ms ramp
+     - Met. 3.01 ms at tt and slow_cold, 3.15 ms at fast_hot. The 1 ms ramp run has not been made.
+   * - 6
+     - A clock that stops during start or search leaves the loop undamped.
+     - moderate
+     - rst_n is asynchronous and forces the safe state without a clock. The port table requires clk until cal_done.
+     - the logic's Icarus testbench
+     - The testbench passes its cases of reset without a clock and reset during a search with the clock stopped. A clock-loss fallback is later work.
+   * - 7
+     - A constant-gm bias makes GBW follow 1/(RC), so a fixed 1.0 to 1.5 MHz budget failed at both corners, and weak-inversion slew was 0.14 V/us.
+     - moderate
+     - The budget is GBW times the corner's RC factor. Slew must be at least 0.15 V/us at slow_cold.
+     - stability.gbw_rc_* and ota_open_loop.ota_slew_vus
+     - Met. GBW times the RC factor is 1.15 to 1.19 MHz at tt, 1.04 to 1.08 at slow_cold and 1.11 to 1.14 at fast_hot. Slew is 0.26 V/us at slow_cold in the block run.
+   * - 8
+     - The resistor share of the noise budget was 40 uVrms against about 75.
+     - moderate
+     - The budget was corrected to 113 uVrms of 140.
+     - noise.out_uvrms at 27 C and 85 C, after the bench checks that rhigh is noisy
+     - Met. 121.1 uVrms at 27 C and 126.5 uVrms at 85 C.
+   * - 9
+     - At slow_cold code 0 gave about 10.03 kHz, so the array had almost no range left.
+     - moderate
+     - 9.9 pF fixed with a 0.28 pF LSB, covering 0.58 to 1.61 of the nominal RC.
+     - calibration.trim_code at slow_cold
+     - Met. The logic finds code 1, and f0 at code 0 is 10.34 kHz.
+   * - 10
+     - The switch lead (Ron x C of 20 ns in both integrators) was missing from the Q budget, a loss of 1.3 %.
+     - moderate
+     - Ron x C below 10 ns, carried in the Q budget centred at 5.05.
+     - trim_switch.ron_c_ns and ac.q
+     - Met, as rows 1 and 2.
+   * - 11
+     - The reviewers estimated 8 minutes a corner for the calibration transient and 10 to 15 minutes for a whole run on 8 cores.
+     - note
+     - The clock stops when cal_done rises, and the transient uses SPICE's default tolerances.
+     - the CI run's own time
+     - A whole sign-off run took 24 minutes on 8 cores.
+   * - 12
+     - The recovery bench's .ic set only the outputs, so the DC solution left each capacitor with about 0.1 V, below the knee. The row then passed without reaching the clamps.
+     - serious
+     - The .ic also holds both summing nodes at vcm, and the bench fails unless the capacitors start at +vdd/2 and -vdd/2.
+     - recovery.preload1_v and recovery.preload2_v
+     - Met. Both start at +0.600 V and -0.600 V at tt, and recovery takes 0.44 ms.
+   * - 13
+     - The nearest step compared a count that the trial rule had cut off at 200. With an ideal code of 5.1 the upper code looked exact and won, 2.2 % low, and a search ending at code 0 had no count at all.
+     - serious
+     - The nearest step measures the code and the code plus one afresh, each over two full periods without the stop, with the upper code limited to 63.
+     - the logic's Icarus testbench
+     - Fixed. The testbench passes with ideal codes of 13.7, 40.3, 31.7, 32.3 and 7.5, and at both ends of the range.
+   * - 14
+     - A source connected between vcm and vin returns its signal current through the vcm divider, so vcm moves with the signal and the gain reads about 1.3 dB high.
+     - moderate
+     - vcm may carry no current, DC or signal, so a source referred to it must buffer it. The benches take the input's DC level from vcm through a buffer.
+     - the port table, and calibration.gain_db
+     - Handled. The gain is +0.084 dB at tt.

@@ -1,8 +1,76 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the filter, with its cause and the fix.
+Each entry is a failure met while building the filter, with its cause and the fix. Figures are from block benches on the schematic unless an entry says otherwise.
+
+Amplifier gain of the first cut
+-------------------------------
+The first OTA reached 53.7 dB at tt. The lv NMOS only reaches a gm times ro of 30 to 80 in weak inversion at any length from 2 to 16 um. We cascoded the input pair, with the cascode gate from a diode on the tail fed by a 0.05 uA copy of vbn, so there is no zero-current state. The gain is now 74.6 dB at tt.
+
+Cascode squeezed at ff, 85 C, 1.08 V
+------------------------------------
+With an 8u/2u pair only 0.086 V was left across the cascode, and the gain fell to 68 dB, because the wide pair's small gate voltage when hot lifts the tail. A 4u/4u pair of the same area leaves 0.139 V. The compensation was centred again afterwards (about 97 kohm and 0.97 pF).
+
+Larger load and cascode devices
+-------------------------------
+An 8u/8u PMOS load lowered the mirror pole, costing 17 % of GBW and 9 degrees of margin. A 32u/4u cascode and a second-stage device at L = 1.5 um also cost margin for little gain. All three were taken back.
+
+Clamp leakage at 85 C (open)
+----------------------------
+A clamp passes 0.212 nA at 0.10 V at fast_hot against the 0.2 nA budget. The NMOS knee sits 7 mV inside the replica setting, because the clamp runs at 0.30 V drain-source while the diode replica sees only its own gate voltage, and the slope is 74.5 mV a decade against 71 ideal. Length, width and finger changes got no lower than 0.211 nA. Q at fast_hot is 5.03, so the row that the budget protects is met.
+
+Clamp PMOS too narrow at fast_hot
+---------------------------------
+At w = 4 um the PMOS clamp passed 0.9 uA by 0.39 V with only 3 % margin at fast_hot. It is now 6 um in two fingers, and the bias block's replica copies it.
+
+Sink current above its count
+----------------------------
+The nine sink units draw 2.24 uA rather than 1.8 uA, because they run at 0.6 V drain-source against 0.24 V in the bias diode (DIBL). Eight units would fail the sink ratio at slow_cold (1.21 against 1.3), so nine stay, and three amplifiers draw 8.9 uA against 7.2 uA planned.
+
+Bias start-up stuck at slow_cold
+--------------------------------
+The first starter was gated from a tap near 0.1 V with its source on ngate, so it charged ngate and shut itself off, and the cell rested at 9 pA. The starter is now gated from a divider segment that rests near vdd/2 until a sense device shorts it once the cell runs. Two later versions were also too weak: a PMOS sense gave a vcm offset of 7 to 12 mV and a 162 us settle at slow_cold, and a starter into vbn gave only nA there. An NMOS sense on a long, narrow diode and a starter to vss settle in 11.9 us at slow_cold.
+
+vcm noise
+---------
+Flicker noise of the replica feeds, which flow into the divider taps, gave 26 uVrms on vcm. Composite 2x2 feeds and sinks and twice the divider current bring it to 20 uVrms.
+
+Bias diode current 21 % low
+---------------------------
+An observer device at vdd/2 read the unit mirror with DIBL and hid a diode current 21 % below 0.2 uA. The startup bench now holds the observer's drain at vbn, the resistor was tuned again, and the cell runs at 0.1 uA a branch to stay within its current budget.
+
+Comparator leakage and delay
+----------------------------
+Disabled, the comparator drew 9.4 nA at fast_hot, since off NMOS at ff and 85 C leak 3 to 5 nA whatever their width. The output sinks now return through the enable switch (4.4 nA). Its own delay was 1.2 us with l = 1 um PMOS loads; 0.5 um fingers and a cross-coupled ratio of 5/4 give 0.2 to 0.6 us with at least 6.3 mV of hysteresis.
+
+Narrow LSB switch
+-----------------
+At w = 0.5 um the LSB series switch had 31 kohm at slow_cold from the narrow-width penalty, a Ron x C of 9.6 ns. Every bit now uses at least 1 um, and the worst bit is at 5.0 ns.
+
+Stale crossing counted
+----------------------
+A rising crossing captured 0.35 us before a trial began started that trial's count, although it belonged to the previous code. A trial now ignores rises during its first two clocks.
+
+Logic not reset at time zero in ngspice (open)
+----------------------------------------------
+Icarus sees no falling edge on rst_n at time zero, so in ngspice every logic output reads 0 until the first clock edge reaches the logic (9.75 us into a power-up run, when the supply passes the bridge threshold). The flops of the real logic are held by the asynchronous reset whatever the edges. A reset check without a clock in ngspice must take rst_n high and then low with the supply up.
+
+Preload not applied
+-------------------
+Setting .ic on the integrator outputs alone left both capacitors with about 0.1 V, because the DC solution lets the clamp pull the summing node along with the output. The recovery bench holds both summing nodes at vcm as well, and fails unless the capacitors start at +vdd/2 and -vdd/2.
 
 Stability bench read the filter loop as positive feedback
 ---------------------------------------------------------
-The first loop-gain sweep started at 100 Hz. Opened at an amplifier output, the return ratio there is dominated by the loop through the other two amplifiers, whose phase sits near 180 degrees below f0, so the bench refused the data as a reversed probe. The sweep now starts at 100 kHz, ten times f0, where the amplifier's own loop dominates and the phase starts near -90 degrees.
+The first loop-gain sweep started at 100 Hz. Opened at an amplifier output, the return ratio there is dominated by the loop through the other two amplifiers, whose phase sits near 180 degrees below f0, so the bench refused the data as a reversed probe. The sweep now starts at 100 kHz, ten times f0, where the amplifier's own loop dominates.
+
+Output noise read 2 % low
+-------------------------
+The noise bench integrated the output density on 20 points a decade, so the Q = 5 peak fell on about two points and the total read 2.2 % low against a known resistor network. It now takes 200 points a decade.
+
+Calibration run too long
+------------------------
+The first power-up run did not finish within 40 minutes at tt. The clock ran to a fixed 4 ms, and XSPICE had cut trtol to 1 for its digital devices, so every clock edge cost many steps. The clock now stops when cal_done rises, as the port table allows, and the transient deck sets SPICE's default reltol of 1e-3 and trtol of 7. A 300 us slice went from 266 s to 105 s, and a whole sign-off run, the three calibration corners among it, took 24 minutes on 8 cores.
+
+First clock stop stopped the run
+--------------------------------
+The stop on cal_done stayed true after the clock was gated, so the resumed run stopped again at once and the waveform ended at cal_done. The breakpoint is deleted before the run resumes.
