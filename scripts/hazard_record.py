@@ -6,6 +6,8 @@ import re
 import sys
 
 FIELDS = ["trim_code", "preload1_v", "preload2_v", "settle_ms", "tail_mv"]
+# Length of the recovery bench's transient, which it prints as the settle time when unsettled
+RUN_MS = 3.0
 
 
 def figures(text):
@@ -24,7 +26,7 @@ def figures(text):
 
 
 def record(clamped, unclamped, day):
-    rows = [("with clamps", clamped), ("clamps removed", unclamped)]
+    rows = [("with clamps", "clamps", clamped), ("clamps removed", "clamps removed", unclamped)]
     lines = [
         "Recovery with and without the clamps",
         "====================================",
@@ -40,14 +42,14 @@ def record(clamped, unclamped, day):
         "   * - netlist",
     ]
     lines += ["     - %s" % name for name in FIELDS]
-    for label, found in rows:
+    for label, _, found in rows:
         lines.append("   * - %s" % label)
         lines += ["     - %s" % found[name] for name in FIELDS]
     lines.append("")
-    for label, found in rows:
-        stays = float(found["settle_ms"]) >= 3.0
+    for _, phrase, found in rows:
+        stays = float(found["settle_ms"]) >= RUN_MS
         lines.append("With the %s the filter %s." % (
-            "clamps" if found is clamped else "clamps removed",
+            phrase,
             "stayed in the oscillatory mode to the end of the run" if stays
             else "left the preload and settled within %s ms" % found["settle_ms"]))
     return "\n".join(lines) + "\n"
