@@ -74,3 +74,7 @@ The first power-up run did not finish within 40 minutes at tt. The clock ran to 
 First clock stop stopped the run
 --------------------------------
 The stop on cal_done stayed true after the clock was gated, so the resumed run stopped again at once and the waveform ended at cal_done. The breakpoint is deleted before the run resumes.
+
+Deck tests failed now and then with 'Bad address'
+-------------------------------------------------
+The deck tests started their simulations from two worker threads, and about one full test run in five failed with 'OSError: Bad address' as a thread started signoff. The simulations are now started from the test session's own thread, still two at a time.

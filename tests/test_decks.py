@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -133,7 +132,7 @@ def read_figures(path):
     return figures
 
 
-def simulate(bench, folder):
+def start(bench, folder):
     config, variables, build = RUNS[bench]
     variables = dict(variables)
     if build:
@@ -145,10 +144,18 @@ def simulate(bench, folder):
     log = os.path.join(ROOT, "build", "signoff", run_folder, "spec", bench, "tt", "run.log")
     if os.path.exists(log):
         os.remove(log)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    output = open(os.path.join(str(folder), bench + ".out"), "w+")
+    process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, text=True)
+    return process, output, log
+
+
+def finish(process, output, log):
+    output.seek(0)
     text = read(log) if os.path.exists(log) else ""
     figures = read_figures(log) if text else {}
-    return Run(done.returncode, done.stdout + done.stderr, text, figures)
+    run = Run(process.returncode, output.read(), text, figures)
+    output.close()
+    return run
 
 
 @pytest.fixture(scope="session")
@@ -161,15 +168,29 @@ def runs(request, tmp_path_factory):
     wanted.sort(key=list(RUNS).index)
     folder = tmp_path_factory.mktemp("decks")
 
-    # At most two simulations at a time
-    pool = ThreadPoolExecutor(max_workers=2)
-    futures = {name: pool.submit(simulate, name, folder) for name in wanted}
-    yield futures
-    pool.shutdown(wait=True, cancel_futures=True)
+    # At most two simulations at a time. They are started from this thread
+    # alone: subprocesses started from worker threads failed now and then
+    # with 'Bad address' in exec.
+    pending = list(wanted)
+    active = {}
+    results = {}
+    while pending or active:
+        while pending and len(active) < 2:
+            name = pending.pop(0)
+            active[name] = start(name, folder)
+        name = next(iter(active))
+        process, output, log = active.pop(name)
+        try:
+            process.wait(timeout=900)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+        results[name] = finish(process, output, log)
+    return results
 
 
 def figures_of(runs, name):
-    run = runs[name].result()
+    run = runs[name]
     assert run.returncode == 0, run.output
     return run.figures
 
@@ -180,7 +201,7 @@ def value(figures, name):
 
 
 def assert_refused(runs, name, figure, message):
-    run = runs[name].result()
+    run = runs[name]
     assert run.returncode != 0 or figure not in run.figures, run.output
     assert message in run.log, run.output
 
@@ -400,7 +421,7 @@ def test_trim_figures_and_worst_bit_in_both_orders(runs):
 @uses("trim_reference_off", "trim_capacitor_off")
 def test_trim_with_a_wrong_reference_prints_no_figures(runs):
     for name, message in [("trim_reference_off", "10 k reference reads"), ("trim_capacitor_off", "10 pF reference reads")]:
-        run = runs[name].result()
+        run = runs[name]
         assert message in run.log, run.output
         for figure in ["ron_kohm", "ron_c_ns", "c_code0_pf", "c_code21_pf", "c_code63_pf", "csum_code0_ff",
                        "csum_code63_ff"]:
