@@ -147,7 +147,247 @@ def draw_clamp(layout):
     return sheet.cell
 
 
-CELLS = {"clamp": draw_clamp}
+
+# ota: counts and sizes that the plan may change
+TAIL_UNITS = 3        # tail units xm5*, copies of the bias's 1u/2u mirror unit
+SINK_UNITS = 9        # sink units xm7*
+BIAS_UNITS = 4        # series cascode-bias units xm10a..d, same unit
+CC_SIDE = 25.4        # Miller cap xcc, square, um
+RZ_LENGTH = 30.0      # Miller resistor xrz, rhigh length, um
+RZ_WIDTH = 0.5        # and width, um
+
+TRACK_PITCH = 0.6     # metal2 channel tracks
+TRACK_WIDTH = 0.3
+COLUMN_WIDTH = 0.3    # metal3 columns between channels
+
+
+def draw_ota(layout):
+    """Rows of devices between metal2 channels, joined by metal3 columns.
+
+    From the bottom: substrate tie, channel 0, the unit array (tail, sink and
+    bias units with dummies), channel 1, the input quad with the cascodes and
+    the cascode diode, channel 2, the PMOS row, channel 3, the n-well tie. Each
+    row sends its source and drain strips to the channel on one side and its
+    gates to the other. Rz and Cc stand at the right."""
+    sheet = Sheet(layout, "ota")
+    letters = "abcdefghijklmnopqrstuvwxyz"
+    edge_gap, gate_gap = 0.9, 1.15   # first track from a strip end, from a gate bar's far edge
+
+    def nmos(w, l, ng=1):
+        return ("nmos", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+
+    def pmos(w, l, ng=1):
+        return ("pmos", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+
+    # rows: (pcell, strips' nets left to right, gate net, gap before); gate None ties a dummy
+    unit = nmos(1, 2)
+    mix = TAIL_UNITS + SINK_UNITS
+    tail_slots = {int((k + 0.5) * mix / TAIL_UNITS) for k in range(TAIL_UNITS)}
+    units = [(unit, ["vss", "vss"], None, 0)]
+    chain = ["vbp"] + [f"s10{letters[k]}" for k in range(BIAS_UNITS - 1)] + ["vss"]
+    units += [(unit, [chain[k], chain[k + 1]], "vbn", 0.6) for k in range(BIAS_UNITS)]
+    for slot in range(mix):
+        units.append((unit, ["tail" if slot in tail_slots else "out", "vss"], "vbn", 0.6))
+    units.append((unit, ["vss", "vss"], None, 0.6))
+
+    pair = nmos(4, 4)
+    quad = [(pair, ["vss", "vss"], None, 0),
+            (pair, ["tail", "sp"], "inp", 0.6), (pair, ["sn", "tail"], "inn", 0.6),
+            (pair, ["tail", "sn"], "inn", 0.6), (pair, ["sp", "tail"], "inp", 0.6),
+            (pair, ["vss", "vss"], None, 0.6),
+            (nmos(16, 2, 4), ["sp", "y", "sp", "y", "sp"], "vgc", 1.5),
+            (nmos(16, 2, 4), ["sn", "x", "sn", "x", "sn"], "vgc", 0.8),
+            (nmos(0.5, 20), ["tail", "vgc"], "vgc", 1.5)]
+
+    load, small = pmos(4, 4), pmos(1, 4)
+    prow = [(load, ["vdd", "vdd"], None, 0),
+            (load, ["x", "vdd"], "x", 0.6), (load, ["vdd", "y"], "x", 0.6),
+            (load, ["vdd", "vdd"], None, 0.6),
+            (small, ["vdd", "vdd"], None, 1.5),
+            (small, ["vbp", "vdd"], "vbp", 0.6), (small, ["vdd", "vgc"], "vbp", 0.6),
+            (small, ["vdd", "vdd"], None, 0.6),
+            (pmos(24, 1, 4), ["vdd", "out", "vdd", "out", "vdd"], "y", 1.5)]
+
+    # channels' tracks, bottom up; vss and vdd strips run straight to the ties
+    channels = [["out", "tail", "vbp"],
+                ["vbn", "vss", "tail", "sp", "sn", "y", "x", "vgc"],
+                ["inp", "inn", "vgc", "vbp", "x", "y"],
+                ["x", "y", "vgc", "vbp", "out"]]
+    tracks = [{} for _ in channels]   # net -> y, per channel
+    vias = [{} for _ in channels]     # net -> x of via1s, per channel
+
+    def place(row, y, top_aligned=False):
+        """Places a row left to right from x = 0; y is the bottom of its actives (or the top)."""
+        placed, x = [], 0.0
+        for (pcell, params), nets, gate, gap in row:
+            x += gap
+            height = float(params["w"][:-1]) / int(params["ng"])
+            device = sheet.device(pcell, params, x, y - height if top_aligned else y)
+            placed.append((device, nets, gate))
+            x = device.activ.right
+        return placed
+
+    def gate_contact(device, up):
+        """A poly bar across the fingers beyond the activ, and a contact at its middle."""
+        polys = device.poly
+        if up:
+            edge = max(box.top for box in polys)
+            gy = edge + 0.22
+        else:
+            edge = min(box.bottom for box in polys)
+            gy = edge - 0.22
+        left, right = polys[0].left, polys[-1].right
+        sheet.box("gatpoly", left, gy - 0.22, right, gy + 0.22)
+        gx = snap((left + right) / 2)
+        sheet.cut("cont", gx, gy)
+        return gx, gy
+
+    def stubs(placed, sd_channel, gate_channel, sd_down, tie_net):
+        """Strips to their tracks (or straight on to a tie), gates to theirs."""
+        for device, nets, gate in placed:
+            strips = device.strips()
+            assert len(strips) == len(nets), (nets, strips)
+            gx, gy = gate_contact(device, up=sd_down)
+            if gate is None:
+                # dummy: gate to its first strip, all on the supply
+                strip = strips[0]
+                sx = strip.center().x
+                end = strip.top if sd_down else strip.bottom
+                sheet.wire(tie_net, "metal1", [(gx, gy), (sx, gy), (sx, end)], 0.16)
+            else:
+                ty = tracks[gate_channel][gate]
+                sheet.wire(gate, "metal1", [(gx, gy), (gx, ty)], 0.16)
+                sheet.cut("via1", gx, ty)
+                vias[gate_channel].setdefault(gate, []).append(gx)
+            for strip, net in zip(strips, nets):
+                sx = strip.center().x
+                start = strip.bottom if sd_down else strip.top
+                if net == tie_net:
+                    sheet.wire(net, "metal1", [(sx, start), (sx, tie_y)], 0.16)
+                elif net in tracks[sd_channel]:
+                    ty = tracks[sd_channel][net]
+                    sheet.wire(net, "metal1", [(sx, start), (sx, ty)], 0.16)
+                    sheet.cut("via1", sx, ty)
+                    vias[sd_channel].setdefault(net, []).append(sx)
+
+    def strip_track(channel, base):
+        for index, net in enumerate(channels[channel]):
+            tracks[channel][net] = base + index * TRACK_PITCH
+        return base + (len(channels[channel]) - 1) * TRACK_PITCH
+
+    # ---- vertical plan
+    ptap_y = 0.0
+    top0 = strip_track(0, ptap_y + 0.78 + 0.6)
+    row1_y = top0 + edge_gap + 0.35           # room for the bias chain's links
+    units_placed = place(units, row1_y)
+    row1_top = row1_y + 1.0
+    top1 = strip_track(1, row1_top + 0.18 + 0.44 + gate_gap - 0.6)
+    row2_y = top1 + edge_gap
+    quad_placed = place(quad, row2_y)
+    row2_top = row2_y + 4.0
+    top2 = strip_track(2, row2_top + 0.18 + 0.44 + gate_gap - 0.6)
+    row3_top = top2 + gate_gap + 0.62 + 6.0
+    prow_placed = place(prow, row3_top, top_aligned=True)
+    top3 = strip_track(3, row3_top + edge_gap)
+    ntap_y = top3 + 0.6 + 0.3
+
+    right = max(device.activ.right for device, _, _ in units_placed + quad_placed + prow_placed)
+    left_zone = -4.4
+
+    # ---- ties
+    ptap = sheet.device("ptap1", {"w": f"{snap(right - left_zone + 0.5)}u", "l": "0.78u"}, left_zone, ptap_y)
+    ntap_left = -0.6
+    ntap = sheet.device("ntap1", {"w": f"{snap(right - ntap_left + 0.3)}u", "l": "1u"}, ntap_left, ntap_y)
+
+    # ---- the rows' own wiring
+    tie_y = ptap_y + 0.39   # middle of the tie's metal1, where vss strips end
+    stubs(units_placed, 0, 1, True, "vss")
+    # the bias chain's inner nodes, strip to next strip under the row
+    link_y = row1_y - 0.35
+    for (left_dev, left_nets, _), (right_dev, right_nets, _) in zip(units_placed, units_placed[1:]):
+        net = left_nets[-1]
+        if net.startswith("s10") and right_nets[0] == net:
+            x1, x2 = left_dev.strips()[-1].center().x, right_dev.strips()[0].center().x
+            sheet.wire(net, "metal1", [(x1, row1_y), (x1, link_y), (x2, link_y), (x2, row1_y)], 0.16)
+    stubs(quad_placed, 1, 2, True, None)
+    tie_y = ntap_y + 0.5    # and where vdd strips end
+    stubs(prow_placed, 3, 2, False, "vdd")
+
+    # n-well over the PMOS row and the tie, one p+ implant over the row's actives
+    pbox = [device.activ for device, _, _ in prow_placed]
+    sheet.box("psd", pbox[0].left - 0.18, min(b.bottom for b in pbox) - 0.3,
+              pbox[-1].right + 0.18, max(b.top for b in pbox) + 0.3)
+    sheet.box("nwell", ntap_left - 0.24, min(b.bottom for b in pbox) - 1.0,
+              max(max(b.right for b in pbox) + 0.6, ntap.bbox.right), ntap_y + 1.24)
+
+    # ---- metal3 columns: left zone for most nets, right of the rows for y and out
+    columns = {"tail": -0.8, "vbp": -1.6, "x": -2.4, "vgc": -3.2,
+               "y": right + 1.0, "out": right + 1.8}
+    vss_x = -4.0   # vss: a metal1 drop from channel 1 to the substrate tie
+    reach = {net: [] for net in columns}
+    for channel, nets in enumerate(tracks):
+        for net, ty in nets.items():
+            xs = vias[channel].get(net, [])
+            ends = list(xs)
+            if net in columns:
+                ends.append(columns[net])
+                sheet.cut("via2", columns[net], ty)
+                reach[net].append(ty)
+            if net == "vss":
+                ends.append(vss_x)
+                sheet.cut("via1", vss_x, ty)
+                sheet.wire("vss", "metal1", [(vss_x, ty), (vss_x, ptap_y + 0.39)], 0.16)
+            if net in ("inp", "inn", "vbn"):
+                ends.append(-0.6)
+            if len(ends) < 2:
+                continue
+            sheet.wire(net, "metal2", [(min(ends), ty), (max(ends), ty)], TRACK_WIDTH)
+
+    # ---- Rz: rhigh standing at the right, y at its foot, z at its head
+    rz_x = right + 2.8
+    rz_y = ptap_y + 0.6
+    rz = sheet.device("rhigh", {"w": f"{RZ_WIDTH}u", "l": f"{RZ_LENGTH}u"}, rz_x, rz_y)
+    foot, head = sorted(rz.metal1, key=lambda box: box.bottom)
+    foot_y = foot.center().y
+    sheet.cut("via1", foot.center().x, foot_y)
+    sheet.cut("via2", columns["y"], foot_y)
+    sheet.wire("y", "metal2", [(columns["y"], foot_y), (foot.center().x, foot_y)], TRACK_WIDTH)
+    reach["y"].append(foot_y)
+
+    # ---- Cc: MIM to the right, top plate (z) from Rz's head on TopMetal1, bottom plate (out) on Metal5
+    head_y = head.center().y
+    stack_x = rz_x + RZ_WIDTH / 2 + 1.6
+    sheet.wire("z", "metal1", [(head.center().x, head_y), (stack_x, head_y)], 0.26)
+    sheet.device("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                               "vt1_columns": 2, "vt1_rows": 2}, stack_x, head_y)
+    cc_x = stack_x + 3.0
+    cc_y = head_y + 1.5 - CC_SIDE
+    sheet.device("cmim", {"w": f"{CC_SIDE}u", "l": f"{CC_SIDE}u"}, cc_x, cc_y)
+    sheet.wire("z", (126, 0), [(stack_x, head_y), (cc_x + 1.0, head_y)], 2.1)
+    out_y = cc_y + CC_SIDE / 2
+    sheet.device("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+                 columns["out"], out_y)
+    sheet.wire("out", (67, 0), [(columns["out"], out_y), (cc_x, out_y)], 1.0)
+    reach["out"].append(out_y)
+
+    for net, ys in reach.items():
+        if len(ys) > 1:
+            sheet.wire(net, "metal3", [(columns[net], min(ys)), (columns[net], max(ys))], COLUMN_WIDTH)
+
+    # ---- ports
+    half = TRACK_WIDTH / 2
+    for net, channel in (("inp", 2), ("inn", 2), ("vbn", 1)):
+        ty = tracks[channel][net]
+        sheet.pin(net, "metal2", -0.6 - half, ty - half, 0.4, ty + half)
+    sheet.pin("out", "metal3", columns["out"] - 0.15, tracks[3]["out"] - 1.0, columns["out"] + 0.15, tracks[3]["out"])
+    pm = ptap.metal1[0]
+    sheet.pin("vss", "metal1", pm.left, pm.bottom, pm.left + 2.0, pm.top)
+    nm = ntap.metal1[0]
+    sheet.pin("vdd", "metal1", nm.left, nm.bottom, nm.left + 2.0, nm.top)
+    return sheet.cell
+
+
+CELLS = {"clamp": draw_clamp, "ota": draw_ota}
 
 
 def main(argv):
