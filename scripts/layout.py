@@ -83,6 +83,20 @@ class Sheet:
         layer_index = self.layout.layer(*TEXT[layer])
         self.cell.shapes(layer_index).insert(db.DText(net, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
 
+    def stack(self, x, y, lower, upper, pad=0.4):
+        """Cuts at one point from metal `lower` up to metal `upper`, with a square pad on every metal between."""
+        metals = [("metal1", (8, 0)), ("metal2", (10, 0)), ("metal3", (30, 0)), ("metal4", (50, 0)),
+                  ("metal5", (67, 0)), ("topmetal1", (126, 0))]
+        cuts = [((19, 0), 0.19), ((29, 0), 0.19), ((49, 0), 0.19), ((66, 0), 0.19), ((125, 0), 0.42)]
+        names = [name for name, _ in metals]
+        first, last = names.index(lower), names.index(upper)
+        for level in range(first, last + 1):
+            # TopVia1 needs 0.1 of Metal5 and 0.42 of TopMetal1 around it
+            half = {"metal5": 0.5, "topmetal1": 1.0}.get(names[level], pad / 2) if last == 5 else pad / 2
+            self.box(metals[level][1], x - half, y - half, x + half, y + half)
+            if level < last:
+                layer, size = cuts[level]
+                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 class Device:
     """A placed PCell: its diffusion strips and gate fingers, in the sheet's coordinates."""
@@ -147,7 +161,313 @@ def draw_clamp(layout):
     return sheet.cell
 
 
-CELLS = {"clamp": draw_clamp}
+def draw_bias(layout):
+    sheet = Sheet(layout, "bias")
+
+    # counts and sizes the schematic may still change
+    WIDE_UNITS = 4
+    RCELL_W, RCELL_L, RCELL_SEGMENTS = 0.5, 210.0, 2
+    STARTUP_W, STARTUP_L, STARTUP_UNITS = 0.5, 99.0, 7
+    DIVIDER_W, DIVIDER_L, DIVIDER_UNITS = 1.0, 50.0, 26
+    DIVIDER_TAPS = {6: "knee_n", 13: "vcm", 20: "knee_p"}
+    VCM_CAPS = 10
+    CAP_SIDE, CAP_PITCH, CAP_COLUMNS = 36.5, 39.0, 3
+
+    tracks = {}
+
+    # Every net leaves a row on its own Metal2 track at its own height and runs right to a Metal3 spine.
+    def tap(net, x, y, below="metal1"):
+        if below != "metal2":
+            sheet.stack(x, y, below, "metal2")
+        tracks.setdefault((net, y), []).append(x)
+
+    def reach(net, strip, y):
+        x = strip.center().x
+        sheet.wire(net, "metal1", [(x, strip.center().y), (x, y)], 0.16)
+        tap(net, x, y)
+
+    def gate_bar(net, devices, above=True, via=True, x=None):
+        if above:
+            y = max(box.top for device in devices for box in device.poly) + 0.22
+        else:
+            y = min(box.bottom for device in devices for box in device.poly) - 0.22
+        sheet.box("gatpoly", devices[0].poly[0].left, y - 0.22, devices[-1].poly[-1].right, y + 0.22)
+        if x is None:
+            x = (devices[0].poly[0].left + devices[-1].poly[-1].right) / 2
+        sheet.cut("cont", x, y)
+        if via:
+            tap(net, x, y)
+        return x, y
+
+    def tie_gate(net, device, strip):
+        x, y = gate_bar(net, [device], via=False)
+        sheet.wire(net, "metal1", [(strip.center().x, strip.top), (strip.center().x, y), (x, y)], 0.16)
+
+    def jumper(first, second):
+        sheet.box("metal1", first.left, first.bottom, second.right, second.top)
+
+    # decoupling, vdd-to-vcm units at the bottom and vcm-to-vss units at the top
+    caps = [("vdd", "vcm")] * (VCM_CAPS - VCM_CAPS // 2) + [("vdd", "vgp"), ("vgn", "vss")] + [("vcm", "vss")] * (VCM_CAPS // 2)
+    grid = {}
+    for index, (top, bottom) in enumerate(caps):
+        row, column = divmod(index, CAP_COLUMNS)
+        sheet.device("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}, column * CAP_PITCH, row * CAP_PITCH)
+        grid[column, row] = (top, bottom)
+    for (column, row), (top, bottom) in grid.items():
+        for step in ((1, 0), (0, 1)):
+            neighbour = grid.get((column + step[0], row + step[1]))
+            if not neighbour:
+                continue
+            x = column * CAP_PITCH + (CAP_SIDE + CAP_PITCH) / 2 * step[0] + CAP_SIDE / 2 * step[1]
+            y = row * CAP_PITCH + (CAP_SIDE + CAP_PITCH) / 2 * step[1] + CAP_SIDE / 2 * step[0]
+            along, across = 5.0, (CAP_PITCH - CAP_SIDE) / 2 + 1.0
+            half_x, half_y = (across, along) if step[0] else (along, across)
+            if neighbour[0] == top:
+                sheet.box((126, 0), x - half_x, y - half_y, x + half_x, y + half_y)
+            if neighbour[1] == bottom:
+                sheet.box((67, 0), x - half_x, y - half_y, x + half_x, y + half_y)
+
+    # resistors, in columns joined in series
+    base = 4.6
+    height = max(STARTUP_L, RCELL_L / RCELL_SEGMENTS)
+
+    def chain(x, w, l, count, per_column, first_down=False):
+        nodes = []
+        for index in range(count):
+            column, slot = divmod(index, per_column)
+            down = (column % 2 == 1) != first_down
+            row = per_column - 1 - slot if down else slot
+            # stacked units abut their implant and EXTBlock edges, 1.22 um apart
+            unit = sheet.device("rhigh", {"w": f"{w}u", "l": f"{l}u"}, x + column * (w + 1.0), base + row * (l + 1.22))
+            bottom, top = sorted(unit.metal1, key=lambda box: box.bottom)
+            entry, exit = (top, bottom) if down else (bottom, top)
+            if nodes:
+                nodes[-1] = nodes[-1] + entry
+                sheet.box("metal1", nodes[-1].left, nodes[-1].bottom, nodes[-1].right, nodes[-1].top)
+            else:
+                nodes.append(entry)
+            nodes.append(exit)
+        return nodes
+
+    rcell = chain(1.0, RCELL_W, RCELL_L / RCELL_SEGMENTS, RCELL_SEGMENTS, 1)
+    startup = chain(4.5, STARTUP_W, STARTUP_L, STARTUP_UNITS, 1)
+    per_column = max(1, int((height + 1.22) // (DIVIDER_L + 1.22)))
+    divider = chain(5.0 + STARTUP_UNITS * (STARTUP_W + 1.0), DIVIDER_W, DIVIDER_L, DIVIDER_UNITS, per_column,
+                    first_down=STARTUP_UNITS % 2 == 1)
+    resistors_right = max(box.right for box in divider)
+
+    channel_top = max(box.top for box in startup + divider) + 0.6
+    channels = [{"vss": 0.3, "vdd": 0.95, "knee_n": 1.6, "degen": 2.25, "start_tap": -0.35},
+                {"start_tap": channel_top, "knee_p": channel_top + 0.65, "knee_n": channel_top + 1.3,
+                 "vdd": channel_top + 1.95}]
+
+    def to_channel(net, pad, x=None):
+        x = pad.center().x if x is None else x
+        y = channels[pad.center().y > base + height / 2][net]
+        sheet.wire(net, "metal1", [(x, pad.center().y), (x, y)], 0.2)
+        tap(net, x, y)
+
+    to_channel("vss", startup[0])
+    to_channel("vdd", rcell[0])
+    to_channel("degen", rcell[-1])
+    to_channel("vdd", divider[-1])
+    taps = {net: divider[index] for index, net in DIVIDER_TAPS.items()}
+    to_channel("knee_n", taps["knee_n"])
+    to_channel("knee_p", taps["knee_p"])
+    corner = (startup[-1].center().x, divider[0].center().y)
+    sheet.wire("start_tap", "metal1", [(corner[0], startup[-1].center().y), corner, (divider[0].center().x, corner[1])], 0.26)
+    to_channel("start_tap", divider[0], corner[0])
+
+    # vcm tap to a vcm bottom plate in its column
+    vcm = taps["vcm"].center()
+    column = int(vcm.x // CAP_PITCH)
+    if vcm.x - column * CAP_PITCH > CAP_SIDE:
+        raise ValueError("bias: the vcm tap falls between two capacitor columns")
+    plate_y = min(row for (place, row), nets in grid.items() if place == column and nets[1] == "vcm") * CAP_PITCH + CAP_SIDE / 2
+    sheet.stack(vcm.x, vcm.y, "metal1", "metal3")
+    sheet.wire("vcm", "metal3", [(vcm.x, vcm.y), (vcm.x, plate_y)], 0.4)
+    sheet.stack(vcm.x, plate_y, "metal3", "metal5")
+    sheet.pin("vcm", "metal3", vcm.x - 0.2, vcm.y - 0.2, vcm.x + 0.2, vcm.y + 0.2)
+
+    left = max(46.0, resistors_right + 5.3)
+    spine_x = {net: left + 56.0 + 0.8 * index for index, net in enumerate(
+        ["vss", "vdd", "pgate", "ngate", "degen", "vbn", "vgn", "vgp", "start_tap", "knee_n", "knee_p"])}
+    spine = {net: [] for net in spine_x}
+    if max(spine_x.values()) > (CAP_COLUMNS - 1) * CAP_PITCH + CAP_SIDE:
+        raise ValueError("bias: the spine runs out from under the capacitor array")
+
+    nmos_long = {"w": "0.3u", "l": "24u", "ng": 1}
+    pmos_unit = {"w": "4u", "l": "4u", "ng": 1}
+
+    # nmos mirror and sinks, two columns with a tie gap between them
+    second = left + 27.3
+    gates = [[], []]
+    rows = [(5.3, ["vss", "ngate"], ["pgate", "vss"]),
+            (8.0, ["vgp", "sink_a"], ["sink_a", "vss"]),
+            (10.8, ["vgp", "sink_c"], ["sink_c", "vss"])]
+    levels = {"vss": 2.0, "vgp": 1.35, "pgate": 1.35, "ngate": 0.7}
+    for y, first_nets, second_nets in rows:
+        pair = [sheet.device("nmos", nmos_long, left, y), sheet.device("nmos", nmos_long, second, y)]
+        for column, (device, nets) in enumerate(zip(pair, [first_nets, second_nets])):
+            gates[column].append(gate_bar("ngate", [device], via=False))
+            for strip, net in zip(device.strips(), nets):
+                if net in levels:
+                    reach(net, strip, y - levels[net])
+        if first_nets[1] != "ngate":
+            a, b = pair[0].strips()[1], pair[1].strips()[0]
+            sheet.stack(a.center().x, a.center().y, "metal1", "metal2")
+            sheet.stack(b.center().x, b.center().y, "metal1", "metal2")
+            sheet.wire(first_nets[1], "metal2", [(a.center().x, a.center().y), (b.center().x, b.center().y)], 0.29)
+    for pads in gates:
+        x = pads[0][0]
+        sheet.wire("ngate", "metal1", [(x, max(y for _, y in pads)), (x, rows[0][0] - 0.7)], 0.2)
+        tap("ngate", x, rows[0][0] - 0.7)
+
+    # start-up
+    y = 14.0
+    sense = sheet.device("nmos", {"w": "8u", "l": "4u", "ng": 1}, left, y)
+    startb = sheet.device("nmos", {"w": "0.5u", "l": "4u", "ng": 1}, left + 5.3, y)
+    starta = sheet.device("nmos", {"w": "0.5u", "l": "4u", "ng": 1}, left + 10.6, y)
+    reach("vss", sense.strips()[0], y - 2.0)
+    reach("start_tap", sense.strips()[1], y - 1.35)
+    gate_bar("ngate", [sense])
+    reach("vss", startb.strips()[0], y - 2.0)
+    jumper(startb.strips()[1], starta.strips()[0])
+    reach("pgate", starta.strips()[1], y - 0.7)
+    gate_bar("start_tap", [startb, starta])
+
+    # vbn diode with its dummy, and the clamp replicas drawn as in the clamp
+    y = 25.6
+    dummy = sheet.device("nmos", {"w": "1u", "l": "2u", "ng": 1}, left, y)
+    diode = sheet.device("nmos", {"w": "1u", "l": "2u", "ng": 1}, left + 3.3, y)
+    for strip in dummy.strips():
+        reach("vss", strip, y - 2.4)
+    tie_gate("vss", dummy, dummy.strips()[0])
+    reach("vss", diode.strips()[0], y - 2.4)
+    reach("vbn", diode.strips()[1], y - 1.75)
+    tie_gate("vbn", diode, diode.strips()[1])
+
+    nreplica = sheet.device("nmos", {"w": "2u", "l": "1u", "ng": 2}, left + 7.0, y)
+    preplica = sheet.device("pmos", {"w": "6u", "l": "1u", "ng": 2}, left + 7.0, y + 2.2)
+    outer, inner = nreplica.strips()[0::2], nreplica.strips()[1]
+    for strip in outer:
+        reach("knee_n", strip, y - 1.1)
+    gate_x, gate_y = gate_bar("vgn", [nreplica], above=False)
+    sheet.wire("vgn", "metal1", [(inner.center().x, inner.top), (gate_x, gate_y)], 0.16)
+    outer, inner = preplica.strips()[0::2], preplica.strips()[1]
+    gate_x, gate_y = gate_bar("vgp", [preplica])
+    sheet.wire("vgp", "metal1", [(inner.center().x, inner.bottom), (gate_x, gate_y)], 0.16)
+    for strip in outer:
+        reach("knee_p", strip, gate_y + 0.7)
+
+    # constant-gm core, the diode between the two wide devices
+    y = 34.6
+    core = [sheet.device("pmos", pmos_unit, left, y)]
+    core.append(sheet.device("pmos", {"w": f"{4 * WIDE_UNITS}u", "l": "4u", "ng": WIDE_UNITS}, core[-1].activ.right + 0.6, y))
+    core.append(sheet.device("pmos", pmos_unit, core[-1].activ.right + 0.6, y))
+    core.append(sheet.device("pmos", {"w": f"{4 * WIDE_UNITS}u", "l": "4u", "ng": WIDE_UNITS}, core[-1].activ.right + 0.6, y))
+    core.append(sheet.device("pmos", pmos_unit, core[-1].activ.right + 0.6, y))
+    for end in (core[0], core[-1]):
+        for strip in end.strips():
+            reach("vdd", strip, y - 2.0)
+        tie_gate("vdd", end, end.strips()[0])
+    for wide in (core[1], core[3]):
+        for index, strip in enumerate(wide.strips()):
+            reach("degen" if index % 2 == 0 else "ngate", strip, y - 1.35 if index % 2 == 0 else y - 0.7)
+        gate_bar("pgate", [wide])
+    reach("vdd", core[2].strips()[0], y - 2.0)
+    gate_x, gate_y = gate_bar("pgate", [core[2]])
+    reach("pgate", core[2].strips()[1], gate_y)
+    core_right = core[-1].activ.right
+    sheet.box("psd", left - 0.18, y - 0.3, core_right + 0.18, y + 4.3)
+
+    # vbn output units at the ends of the feed row
+    y = 41.7
+    feed = []
+    for index in range(6):
+        feed.append(sheet.device("pmos", pmos_unit, left + index * 5.28, y))
+    joins = ["vdd", "feed_a", "vgn", "feed_c", "vdd"]
+    for first, following, net in zip(feed, feed[1:], joins):
+        jumper(first.strips()[1], following.strips()[0])
+        if net == "vdd":
+            reach(net, first.strips()[1], y - 2.0)
+        elif net == "vgn":
+            reach(net, first.strips()[1], y - 0.7)
+    sheet.box("psd", left - 0.18, y - 0.3, feed[-1].activ.right + 0.18, y + 4.3)
+    reach("vbn", feed[0].strips()[0], y - 1.35)
+    reach("vbn", feed[-1].strips()[1], y - 1.35)
+    bar_y = max(box.top for box in feed[0].poly) + 0.22
+    sheet.box("gatpoly", feed[0].poly[0].left, bar_y - 0.22, feed[-1].poly[-1].right, bar_y + 0.22)
+    for device in feed:
+        sheet.cut("cont", device.poly[0].center().x, bar_y)
+        tap("pgate", device.poly[0].center().x, bar_y)
+
+    # n-well and its ties
+    ntap = sheet.device("ntap1", {"w": "1u", "l": "4u"}, feed[-1].activ.right + 1.3, y)
+    reach("vdd", ntap.metal1[0], y - 2.0)
+    well_bottom = preplica.activ.bottom - 0.31
+    for x in (left - 2.5, core_right + 1.0):
+        ntap = sheet.device("ntap1", {"w": "1u", "l": f"{y + 4.0 - well_bottom - 1.0:.2f}u"}, x, well_bottom + 0.5)
+        for level in (core[0].activ.bottom - 2.0, y - 2.0):
+            tap("vdd", ntap.metal1[0].center().x, level)
+    sheet.box("nwell", left - 3.0, well_bottom, core_right + 2.4, bar_y + 0.3)
+
+    vgn_cap = next(place for place, nets in grid.items() if nets[0] == "vgn")
+    if vgn_cap[0] != 0:
+        raise ValueError("bias: the vgn unit must sit on the left edge of the capacitor array")
+    array_right = (CAP_COLUMNS - 1) * CAP_PITCH + CAP_SIDE
+
+    # vgn top plate out over the left edge
+    y = vgn_cap[1] * CAP_PITCH + CAP_SIDE / 2
+    sheet.box((126, 0), -5.0, y - 1.0, 0.5, y + 1.0)
+    sheet.stack(-4.0, y, "metal2", "topmetal1")
+    tap("vgn", -4.0, y, below="metal2")
+
+    # vcm top plates to the vcm bottom plates over the right edge
+    top_row = next(row for (column, row), nets in grid.items() if nets[0] == "vcm")
+    bottom_row = next(row for (column, row), nets in grid.items() if nets[1] == "vcm" and column == CAP_COLUMNS - 1)
+    high, low = top_row * CAP_PITCH + CAP_SIDE / 2, bottom_row * CAP_PITCH + CAP_SIDE / 2
+    sheet.box((126, 0), array_right - 0.5, high - 1.0, array_right + 4.5, high + 1.0)
+    sheet.box((126, 0), array_right + 2.5, low - 1.0, array_right + 4.5, high + 1.0)
+    sheet.box((67, 0), array_right, low - 0.5, array_right + 4.0, low + 0.5)
+    sheet.stack(array_right + 3.5, low, "metal5", "topmetal1")
+
+    # vdd top plates out under the bottom edge, vss and vgp bottom plates straight down
+    sheet.box((126, 0), spine_x["vdd"] - 1.0, -4.5, spine_x["vdd"] + 1.0, 0.5)
+    sheet.stack(spine_x["vdd"], -3.5, "metal3", "topmetal1")
+    spine["vdd"].append(-3.5)
+    vss_row = next(row for (column, row), nets in grid.items() if nets[1] == "vss" and column == CAP_COLUMNS - 1)
+    sheet.stack(spine_x["vss"], vss_row * CAP_PITCH + 2.0, "metal3", "metal5")
+    spine["vss"].append(vss_row * CAP_PITCH + 2.0)
+    vgp_row = next(row for (column, row), nets in grid.items() if nets[1] == "vgp")
+    sheet.stack(spine_x["vgp"], vgp_row * CAP_PITCH + CAP_SIDE / 2, "metal3", "metal5")
+    spine["vgp"].append(vgp_row * CAP_PITCH + CAP_SIDE / 2)
+
+    # substrate ties
+    for x, bottom, top in ((left - 2.19, 2.9, 26.5), (left + 25.6, 2.9, 12.4), (core_right + 0.73, 2.9, 12.4)):
+        tie = sheet.device("ptap1", {"w": "0.78u", "l": f"{top - bottom:.2f}u"}, x, bottom)
+        for net, y in list(tracks):
+            if net == "vss" and bottom + 0.3 < y < top - 0.3:
+                tap("vss", tie.metal1[0].center().x, y)
+
+    # tracks and spine
+    for (net, y), xs in tracks.items():
+        x = spine_x[net]
+        sheet.wire(net, "metal2", [(min(xs + [x]), y), (max(xs + [x]), y)], 0.3)
+        sheet.stack(x, y, "metal2", "metal3")
+        spine[net].append(y)
+    for net, ys in spine.items():
+        sheet.wire(net, "metal3", [(spine_x[net], min(ys)), (spine_x[net], max(ys))], 0.3)
+    for net in ("vss", "vdd", "vbn", "vgn", "vgp"):
+        x, y = spine_x[net], (min(spine[net]) + max(spine[net])) / 2
+        sheet.pin(net, "metal3", x - 0.15, y - 0.5, x + 0.15, y + 0.5)
+    return sheet.cell
+
+
+CELLS = {
+    "clamp": draw_clamp,
+    "bias": draw_bias,
+}
 
 
 def main(argv):
