@@ -6,7 +6,7 @@ bias start-up from a supply ramp
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 xbias vcm vbn vgn vgp vdd 0 bias
 
-* vbn load, three amplifiers and the comparator
+* vbn load, three amplifiers (two tail and nine sink units each) and the comparator
 .subckt amplifier_mirrors vbn drain vss
 x1 drain vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x2 drain vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -19,7 +19,6 @@ x8 drain vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 x9 drain vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x10 drain vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x11 drain vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-x12 drain vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends amplifier_mirrors
 vload load 0 {vdd/2}
 xota1 vbn load 0 amplifier_mirrors

@@ -41,36 +41,63 @@ xnsinkc vgp ngate sink_c vss sg13_lv_nmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p 
 xnsinkd sink_c ngate vss vss sg13_lv_nmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two by two units
 xpreplica vgp vgp knee_p vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; copy of the pmos clamp
 
-* divider, 26 units of 71 kohm
-* Taps at 6/26 and 20/26 of vdd. The replica currents pull them 25 mV towards
-* vcm, which leaves the knee at 0.30 V at tt. The knee follows vdd. Units are
-* 1 um wide to keep their flicker noise off vcm.
+* divider, 52 units of 71 kohm
+* Taps at 11/52 and 41/52 of vdd. The replica currents pull them about 50 mV
+* towards vcm, which leaves the knee at 0.30 V at tt. The knee follows vdd.
+* Units are 1 um wide to keep their flicker noise off vcm, and 52 of them keep
+* the divider at 0.33 uA.
 xdiv1 start_tap tap1 vss rhigh w=1u l=50u ; unit
 xdiv2 tap1 tap2 vss rhigh w=1u l=50u ; unit
 xdiv3 tap2 tap3 vss rhigh w=1u l=50u ; unit
 xdiv4 tap3 tap4 vss rhigh w=1u l=50u ; unit
 xdiv5 tap4 tap5 vss rhigh w=1u l=50u ; unit
-xdiv6 tap5 knee_n vss rhigh w=1u l=50u ; unit
-xdiv7 knee_n tap7 vss rhigh w=1u l=50u ; unit
+xdiv6 tap5 tap6 vss rhigh w=1u l=50u ; unit
+xdiv7 tap6 tap7 vss rhigh w=1u l=50u ; unit
 xdiv8 tap7 tap8 vss rhigh w=1u l=50u ; unit
 xdiv9 tap8 tap9 vss rhigh w=1u l=50u ; unit
 xdiv10 tap9 tap10 vss rhigh w=1u l=50u ; unit
-xdiv11 tap10 tap11 vss rhigh w=1u l=50u ; unit
-xdiv12 tap11 tap12 vss rhigh w=1u l=50u ; unit
-xdiv13 tap12 vcm vss rhigh w=1u l=50u ; unit
-xdiv14 vcm tap14 vss rhigh w=1u l=50u ; unit
+xdiv11 tap10 knee_n vss rhigh w=1u l=50u ; unit
+xdiv12 knee_n tap12 vss rhigh w=1u l=50u ; unit
+xdiv13 tap12 tap13 vss rhigh w=1u l=50u ; unit
+xdiv14 tap13 tap14 vss rhigh w=1u l=50u ; unit
 xdiv15 tap14 tap15 vss rhigh w=1u l=50u ; unit
 xdiv16 tap15 tap16 vss rhigh w=1u l=50u ; unit
 xdiv17 tap16 tap17 vss rhigh w=1u l=50u ; unit
 xdiv18 tap17 tap18 vss rhigh w=1u l=50u ; unit
 xdiv19 tap18 tap19 vss rhigh w=1u l=50u ; unit
-xdiv20 tap19 knee_p vss rhigh w=1u l=50u ; unit
-xdiv21 knee_p tap21 vss rhigh w=1u l=50u ; unit
+xdiv20 tap19 tap20 vss rhigh w=1u l=50u ; unit
+xdiv21 tap20 tap21 vss rhigh w=1u l=50u ; unit
 xdiv22 tap21 tap22 vss rhigh w=1u l=50u ; unit
 xdiv23 tap22 tap23 vss rhigh w=1u l=50u ; unit
 xdiv24 tap23 tap24 vss rhigh w=1u l=50u ; unit
 xdiv25 tap24 tap25 vss rhigh w=1u l=50u ; unit
-xdiv26 tap25 vdd vss rhigh w=1u l=50u ; unit
+xdiv26 tap25 vcm vss rhigh w=1u l=50u ; unit
+xdiv27 vcm tap27 vss rhigh w=1u l=50u ; unit
+xdiv28 tap27 tap28 vss rhigh w=1u l=50u ; unit
+xdiv29 tap28 tap29 vss rhigh w=1u l=50u ; unit
+xdiv30 tap29 tap30 vss rhigh w=1u l=50u ; unit
+xdiv31 tap30 tap31 vss rhigh w=1u l=50u ; unit
+xdiv32 tap31 tap32 vss rhigh w=1u l=50u ; unit
+xdiv33 tap32 tap33 vss rhigh w=1u l=50u ; unit
+xdiv34 tap33 tap34 vss rhigh w=1u l=50u ; unit
+xdiv35 tap34 tap35 vss rhigh w=1u l=50u ; unit
+xdiv36 tap35 tap36 vss rhigh w=1u l=50u ; unit
+xdiv37 tap36 tap37 vss rhigh w=1u l=50u ; unit
+xdiv38 tap37 tap38 vss rhigh w=1u l=50u ; unit
+xdiv39 tap38 tap39 vss rhigh w=1u l=50u ; unit
+xdiv40 tap39 tap40 vss rhigh w=1u l=50u ; unit
+xdiv41 tap40 knee_p vss rhigh w=1u l=50u ; unit
+xdiv42 knee_p tap42 vss rhigh w=1u l=50u ; unit
+xdiv43 tap42 tap43 vss rhigh w=1u l=50u ; unit
+xdiv44 tap43 tap44 vss rhigh w=1u l=50u ; unit
+xdiv45 tap44 tap45 vss rhigh w=1u l=50u ; unit
+xdiv46 tap45 tap46 vss rhigh w=1u l=50u ; unit
+xdiv47 tap46 tap47 vss rhigh w=1u l=50u ; unit
+xdiv48 tap47 tap48 vss rhigh w=1u l=50u ; unit
+xdiv49 tap48 tap49 vss rhigh w=1u l=50u ; unit
+xdiv50 tap49 tap50 vss rhigh w=1u l=50u ; unit
+xdiv51 tap50 tap51 vss rhigh w=1u l=50u ; unit
+xdiv52 tap51 vdd vss rhigh w=1u l=50u ; unit
 
 * start-up segment
 xoff1 vss off1 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off

@@ -163,11 +163,11 @@ def draw_clamp(layout):
 
 
 # ota: counts and sizes that the plan may change
-TAIL_UNITS = 3        # tail units xm5*, copies of the bias's 1u/2u mirror unit
+TAIL_UNITS = 2        # tail units xm5*, copies of the bias's 1u/2u mirror unit
 SINK_UNITS = 9        # sink units xm7*
-BIAS_UNITS = 4        # series cascode-bias units xm10a..d, same unit
-CC_SIDE = 25.4        # Miller cap xcc, square, um
-RZ_LENGTH = 30.0      # Miller resistor xrz, rhigh length, um
+BIAS_UNITS = 8        # series cascode-bias units xm10a..h, same unit
+CC_SIDE = 20.8        # Miller cap xcc, square, um
+RZ_LENGTH = 45.0      # Miller resistor xrz, rhigh length, um
 RZ_WIDTH = 0.5        # and width, um
 
 TRACK_PITCH = 0.6     # metal2 channel tracks
@@ -211,7 +211,7 @@ def draw_ota(layout):
             (pair, ["vss", "vss"], None, 0.6),
             (nmos(16, 2, 4), ["sp", "y", "sp", "y", "sp"], "vgc", 1.5),
             (nmos(16, 2, 4), ["sn", "x", "sn", "x", "sn"], "vgc", 0.8),
-            (nmos(0.5, 20), ["tail", "vgc"], "vgc", 1.5)]
+            (nmos(0.5, 40), ["tail", "vgc"], "vgc", 1.5)]
 
     load, small = pmos(4, 4), pmos(1, 4)
     prow = [(load, ["vdd", "vdd"], None, 0),
