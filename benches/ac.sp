@@ -26,60 +26,32 @@ vkick kick 0 dc {vdd}
 
 .control
 save vout
-let target = 10e3
 let dbdrop = 20*log10(sqrt(2))
+let found = 0
+let pass = 0
 
-* Jobs 0 to 5 are SAR trials from the MSB, f0 falls as the code rises.
-* Jobs 6 and 7 take the nearer of code and code + 1, job 8 measures the
-* found code, jobs 9 and 10 the two ends of the range. Vectors carried
-* from job to job are made before the first analysis, in the const plot.
-let code = 0
-let bit = 32
-let job = 0
-let errlow = 0
-let errhigh = 0
-repeat 11
-  if job < 6
-    let trial = code + bit
-  end
-  if job = 6
-    let trial = code
-  end
-  if job = 7
-    let trial = code + 1
-  end
-  if job = 8
-    let trial = code
-  end
-  if job = 9
+.include trim_search.inc
+
+* Q and gain at the found code, then at the two ends of the range
+let found = code
+repeat 3
+  if pass = 1
     let trial = 0
+    .include trim_code.inc
+    ac dec 400 3k 30k
   end
-  if job = 10
+  if pass = 2
     let trial = 63
-  end
-  if trial > 63
-    let trial = 63
+    .include trim_code.inc
+    ac dec 400 3k 30k
   end
 
-  let rest = trial
-  let k = 5
-  let weight = 32
-  repeat 6
-    let level = floor(rest/weight)
-    let rest = rest - weight*level
-    let level = level*vsup
-    alter vt$&k dc = $&level
-    let k = k - 1
-    let weight = weight/2
-  end
-
-  ac dec 400 3k 30k
   let vi = imag(v(vout))
   let vmag = vdb(vout)
   let fx = -1
   meas ac fx when vi=0
   if fx < 0
-    echo "error: no f0 crossing at code $&trial"
+    echo "error: no f0 crossing in pass $&pass"
     quit 1
   end
   let peak = -1000
@@ -90,48 +62,29 @@ repeat 11
   meas ac flow when vmag=edge rise=1
   meas ac fhigh when vmag=edge fall=1
   if flow < 0
-    echo "error: no lower -3 dB edge at code $&trial"
+    echo "error: no lower -3 dB edge in pass $&pass"
     quit 1
   end
   if fhigh < 0
-    echo "error: no upper -3 dB edge at code $&trial"
+    echo "error: no upper -3 dB edge in pass $&pass"
     quit 1
   end
   let qx = fx/(fhigh - flow)
+  let f0k = fx/1000
 
-  if job < 6
-    if fx > target
-      let code = trial
-    end
-    let bit = bit/2
-  end
-  if job = 6
-    let errlow = abs(fx - target)
-  end
-  if job = 7
-    let errhigh = abs(fx - target)
-    if errhigh < errlow
-      let code = trial
-    end
-  end
-  if job = 8
-    echo "trim_code = $&code"
-    let f0k = fx/1000
-    echo "f0_khz = $&f0k"
+  if pass = 0
     echo "q = $&qx"
     echo "peak_gain_db = $&peak"
   end
-  if job = 9
+  if pass = 1
     echo "q_code0 = $&qx"
-    let f0k = fx/1000
     echo "f0_code0_khz = $&f0k"
   end
-  if job = 10
+  if pass = 2
     echo "q_code63 = $&qx"
-    let f0k = fx/1000
     echo "f0_code63_khz = $&f0k"
   end
-  let job = job + 1
+  let pass = pass + 1
 end
 .endc
 .end

@@ -32,77 +32,11 @@ icheck 0 rcheck dc 0 ac 1
 rtemperature tsense 0 1k
 
 .control
-let target = 10e3
 let boltzmann = 1.380649e-23
 let runit = 0
 let kelvin = 0
 
-* SAR over the code as in the ac bench, then the found code (job 8)
-let code = 0
-let bit = 32
-let job = 0
-let errlow = 0
-let errhigh = 0
-repeat 9
-  if job < 6
-    let trial = code + bit
-  end
-  if job = 6
-    let trial = code
-  end
-  if job = 7
-    let trial = code + 1
-  end
-  if job = 8
-    let trial = code
-  end
-  if trial > 63
-    let trial = 63
-  end
-
-  let rest = trial
-  let k = 5
-  let weight = 32
-  repeat 6
-    let level = floor(rest/weight)
-    let rest = rest - weight*level
-    let level = level*vsup
-    alter vt$&k dc = $&level
-    let k = k - 1
-    let weight = weight/2
-  end
-
-  ac dec 400 3k 30k
-  let vi = imag(v(vout))
-  let fx = -1
-  meas ac fx when vi=0
-  if fx < 0
-    echo "error: no f0 crossing at code $&trial"
-    quit 1
-  end
-
-  if job < 6
-    if fx > target
-      let code = trial
-    end
-    let bit = bit/2
-  end
-  if job = 6
-    let errlow = abs(fx - target)
-  end
-  if job = 7
-    let errhigh = abs(fx - target)
-    if errhigh < errlow
-      let code = trial
-    end
-  end
-  if job = 8
-    echo "trim_code = $&code"
-    let f0k = fx/1000
-    echo "f0_khz = $&f0k"
-  end
-  let job = job + 1
-end
+.include trim_search.inc
 
 * rhigh must make its thermal noise, or the total below means nothing
 op

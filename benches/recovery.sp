@@ -30,76 +30,10 @@ vkick kick 0 dc {vdd}
 .ic v(vout)={vdd} v(xdut.n1)={vdd/2} v(xdut.v2)=0 v(xdut.n2)={vdd/2}
 
 .control
-let target = 10e3
 let rest = 0
 let band = 10m
 
-* SAR over the code as in the ac bench, then the found code (job 8)
-let code = 0
-let bit = 32
-let job = 0
-let errlow = 0
-let errhigh = 0
-repeat 9
-  if job < 6
-    let trial = code + bit
-  end
-  if job = 6
-    let trial = code
-  end
-  if job = 7
-    let trial = code + 1
-  end
-  if job = 8
-    let trial = code
-  end
-  if trial > 63
-    let trial = 63
-  end
-
-  let rest = trial
-  let k = 5
-  let weight = 32
-  repeat 6
-    let level = floor(rest/weight)
-    let rest = rest - weight*level
-    let level = level*vsup
-    alter vt$&k dc = $&level
-    let k = k - 1
-    let weight = weight/2
-  end
-
-  ac dec 400 3k 30k
-  let vi = imag(v(vout))
-  let fx = -1
-  meas ac fx when vi=0
-  if fx < 0
-    echo "error: no f0 crossing at code $&trial"
-    quit 1
-  end
-
-  if job < 6
-    if fx > target
-      let code = trial
-    end
-    let bit = bit/2
-  end
-  if job = 6
-    let errlow = abs(fx - target)
-  end
-  if job = 7
-    let errhigh = abs(fx - target)
-    if errhigh < errlow
-      let code = trial
-    end
-  end
-  if job = 8
-    echo "trim_code = $&code"
-    let f0k = fx/1000
-    echo "f0_khz = $&f0k"
-  end
-  let job = job + 1
-end
+.include trim_search.inc
 
 op
 let rest = v(vout)

@@ -12,8 +12,10 @@ if grep -q '^xclamp' "$out/biquad_core_unclamped.spice"; then
   echo "hazard: clamps left in the unclamped copy" >&2
   exit 1
 fi
-sed "s#^\.include cells/biquad_core.spice#.include $out/biquad_core_unclamped.spice#" benches/recovery.sp > "$out/recovery_unclamped.sp"
+sed -e "s#^\.include cells/biquad_core.spice#.include $out/biquad_core_unclamped.spice#" \
+    -e "s#^\.include trim_search.inc#.include $PWD/benches/trim_search.inc#" benches/recovery.sp > "$out/recovery_unclamped.sp"
 grep -q "$out/biquad_core_unclamped.spice" "$out/recovery_unclamped.sp"
+grep -q "$PWD/benches/trim_search.inc" "$out/recovery_unclamped.sp"
 sed -e 's#^deck = "benches/recovery.sp"#deck = "'"$out"'/recovery_unclamped.sp"#' signoff/biquad.toml > "$out/hazard.toml"
 grep -q "recovery_unclamped.sp" "$out/hazard.toml"
 

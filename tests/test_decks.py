@@ -50,11 +50,19 @@ CORE_LOW_Q = dict(CORE, rq=1e6)
 CORE_RINGING = dict(CORE, rq=30e6)
 
 
+def bench_text(bench):
+    """A bench deck whose own includes still resolve from a copy in another folder."""
+    text = read(os.path.join(ROOT, "benches", bench + ".sp"))
+    for name in ("trim_search.inc", "trim_code.inc"):
+        text = text.replace(".include %s" % name, ".include %s" % os.path.join(ROOT, "benches", name))
+    return text
+
+
 def filter_deck(bench, core, core_file=None, edits=()):
     def build(folder, name):
         parameters = " ".join("core_%s=%.6g" % item for item in sorted(core.items()))
         include = core_file(folder) if core_file else case_file("biquad_ideal.spice")
-        text = edited(read(os.path.join(ROOT, "benches", bench + ".sp")), ".include cells/biquad_core.spice",
+        text = edited(bench_text(bench), ".include cells/biquad_core.spice",
                       ".param %s\n.include %s" % (parameters, include))
         for old, new in edits:
             text = edited(text, old, new)
@@ -71,7 +79,7 @@ def stiff_core(folder):
 
 def deck_copy(bench, old, new):
     def build(folder, name):
-        text = edited(read(os.path.join(ROOT, "benches", bench + ".sp")), old, new)
+        text = edited(bench_text(bench), old, new)
         return {"deck": write(folder, name + ".sp", text)}
     return build
 
