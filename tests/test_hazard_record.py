@@ -17,3 +17,17 @@ def test_missing_or_short_output_fails():
         hazard_record.figures("no such line\n")
     with pytest.raises(ValueError):
         hazard_record.figures("recovery tt: trim_code=21, settle_ms=0.4\n")
+
+
+def test_record_says_when_neither_run_entered_the_mode():
+    settled = CLAMPED.replace("settle_ms=0.44", "settle_ms=0.70")
+    text = hazard_record.record(hazard_record.figures(CLAMPED), hazard_record.figures(settled), "day")
+    assert "the mode was not triggered without the clamps either" in text
+    ringing = hazard_record.record(hazard_record.figures(CLAMPED), hazard_record.figures(RINGING), "day")
+    assert "not triggered" not in ringing
+
+
+def test_netlist_comes_from_the_last_line():
+    assert hazard_record.netlist("Not a sign-off. Schematic of ota, clamp; runs in x\n") == "the schematic"
+    with pytest.raises(ValueError):
+        hazard_record.netlist("recovery tt: settle_ms=0.4\n")
