@@ -200,8 +200,8 @@ def main():
                 worst, violations = latchup(layout, cell)
             else:
                 worst, violations = spacing(layout, cell, rule)
-            figure = "none" if worst is None else f"{worst:.3f}"
-            print(f"{cell.name} {rule} worst {figure} um violations {violations}")
+            figure = "none" if worst is None else f"{worst:.3f} um"
+            print(f"{cell.name} {rule} worst {figure} violations {violations}")
             if violations and not status:
                 status = 1
     return status

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "rules.py"
-LINE = re.compile(r"(\S+) (\S+) worst (none|\d+\.\d{3}) um violations (\d+)")
+LINE = re.compile(r"(\S+) (\S+) worst (?:none|(\d+\.\d{3}) um) violations (\d+)")
 
 ACTIV = (1, 0)
 NSD = (7, 0)
@@ -33,7 +33,7 @@ def check(*arguments):
         match = LINE.fullmatch(line)
         assert match, line
         cell, rule, worst, count = match.groups()
-        results[cell, rule] = (None if worst == "none" else float(worst), int(count))
+        results[cell, rule] = (None if worst is None else float(worst), int(count))
     return run.returncode, results, run.stderr
 
 
