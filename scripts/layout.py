@@ -408,8 +408,8 @@ def draw_bias(layout):
     WIDE_UNITS = 4
     RCELL_W, RCELL_L, RCELL_SEGMENTS = 0.5, 210.0, 2
     STARTUP_W, STARTUP_L, STARTUP_UNITS = 0.5, 99.0, 7
-    DIVIDER_W, DIVIDER_L, DIVIDER_UNITS = 1.0, 50.0, 26
-    DIVIDER_TAPS = {6: "knee_n", 13: "vcm", 20: "knee_p"}
+    DIVIDER_W, DIVIDER_L, DIVIDER_UNITS = 1.0, 50.0, 52
+    DIVIDER_TAPS = {11: "knee_n", 26: "vcm", 41: "knee_p"}
     VCM_CAPS = 10
     CAP_SIDE, CAP_PITCH, CAP_COLUMNS = 36.5, 39.0, 3
 
@@ -471,14 +471,14 @@ def draw_bias(layout):
     base = 4.6
     height = max(STARTUP_L, RCELL_L / RCELL_SEGMENTS)
 
-    def chain(x, w, l, count, per_column, first_down=False):
+    def chain(x, y, w, l, count, per_column, first_down=False):
         nodes = []
         for index in range(count):
             column, slot = divmod(index, per_column)
             down = (column % 2 == 1) != first_down
             row = per_column - 1 - slot if down else slot
             # stacked units abut their implant and EXTBlock edges, 1.22 um apart
-            unit = sheet.device("rhigh", {"w": f"{w}u", "l": f"{l}u"}, x + column * (w + 1.0), base + row * (l + 1.22))
+            unit = sheet.device("rhigh", {"w": f"{w}u", "l": f"{l}u"}, x + column * (w + 1.0), y + row * (l + 1.22))
             bottom, top = sorted(unit.metal1, key=lambda box: box.bottom)
             entry, exit = (top, bottom) if down else (bottom, top)
             if nodes:
@@ -489,47 +489,41 @@ def draw_bias(layout):
             nodes.append(exit)
         return nodes
 
-    rcell = chain(1.0, RCELL_W, RCELL_L / RCELL_SEGMENTS, RCELL_SEGMENTS, 1)
-    startup = chain(4.5, STARTUP_W, STARTUP_L, STARTUP_UNITS, 1)
+    rcell = chain(1.0, base, RCELL_W, RCELL_L / RCELL_SEGMENTS, RCELL_SEGMENTS, 1)
+    startup = chain(4.5, base, STARTUP_W, STARTUP_L, STARTUP_UNITS, 1)
+
+    # divider beside the transistors as far as it fits, the rest above them
     per_column = max(1, int((height + 1.22) // (DIVIDER_L + 1.22)))
-    divider = chain(5.0 + STARTUP_UNITS * (STARTUP_W + 1.0), DIVIDER_W, DIVIDER_L, DIVIDER_UNITS, per_column,
-                    first_down=STARTUP_UNITS % 2 == 1)
+    divider_x = 5.0 + STARTUP_UNITS * (STARTUP_W + 1.0)
+    transistors_x, tie_gap = 46.0, 5.3
+    beside_columns = int((transistors_x - tie_gap - DIVIDER_W - divider_x) // (DIVIDER_W + 1.0)) + 1
+    beside = min(DIVIDER_UNITS, beside_columns * per_column)
+    divider = chain(divider_x, base, DIVIDER_W, DIVIDER_L, beside, per_column, first_down=STARTUP_UNITS % 2 == 1)
     resistors_right = max(box.right for box in divider)
 
     channel_top = max(box.top for box in startup + divider) + 0.6
-    channels = [{"vss": 0.3, "vdd": 0.95, "knee_n": 1.6, "degen": 2.25, "start_tap": -0.35},
-                {"start_tap": channel_top, "knee_p": channel_top + 0.65, "knee_n": channel_top + 1.3,
-                 "vdd": channel_top + 1.95}]
+    channels = [({"vss": 0.3, "vdd": 0.95, "knee_n": 1.6, "degen": 2.25, "start_tap": -0.35},
+                 {"start_tap": channel_top, "knee_p": channel_top + 0.65, "knee_n": channel_top + 1.3,
+                  "vdd": channel_top + 1.95})]
+    middles = [base + height / 2]
 
-    def to_channel(net, pad, x=None):
+    def to_channel(net, pad, x=None, block=0):
         x = pad.center().x if x is None else x
-        y = channels[pad.center().y > base + height / 2][net]
+        end = pad.center().y > middles[block]
+        if net not in channels[block][end]:
+            raise ValueError(f"bias: {net} has no channel at the {('bottom', 'top')[end]} of resistor block {block}")
+        y = channels[block][end][net]
         sheet.wire(net, "metal1", [(x, pad.center().y), (x, y)], 0.2)
         tap(net, x, y)
 
     to_channel("vss", startup[0])
     to_channel("vdd", rcell[0])
     to_channel("degen", rcell[-1])
-    to_channel("vdd", divider[-1])
-    taps = {net: divider[index] for index, net in DIVIDER_TAPS.items()}
-    to_channel("knee_n", taps["knee_n"])
-    to_channel("knee_p", taps["knee_p"])
     corner = (startup[-1].center().x, divider[0].center().y)
     sheet.wire("start_tap", "metal1", [(corner[0], startup[-1].center().y), corner, (divider[0].center().x, corner[1])], 0.26)
     to_channel("start_tap", divider[0], corner[0])
 
-    # vcm tap to a vcm bottom plate in its column
-    vcm = taps["vcm"].center()
-    column = int(vcm.x // CAP_PITCH)
-    if vcm.x - column * CAP_PITCH > CAP_SIDE:
-        raise ValueError("bias: the vcm tap falls between two capacitor columns")
-    plate_y = min(row for (place, row), nets in grid.items() if place == column and nets[1] == "vcm") * CAP_PITCH + CAP_SIDE / 2
-    sheet.stack(vcm.x, vcm.y, "metal1", "metal3")
-    sheet.wire("vcm", "metal3", [(vcm.x, vcm.y), (vcm.x, plate_y)], 0.4)
-    sheet.stack(vcm.x, plate_y, "metal3", "metal5")
-    sheet.pin("vcm", "metal3", vcm.x - 0.2, vcm.y - 0.2, vcm.x + 0.2, vcm.y + 0.2)
-
-    left = max(46.0, resistors_right + 5.3)
+    left = max(transistors_x, resistors_right + tie_gap)
     spine_x = {net: left + 56.0 + 0.8 * index for index, net in enumerate(
         ["vss", "vdd", "pgate", "ngate", "degen", "vbn", "vgn", "vgp", "start_tap", "knee_n", "knee_p"])}
     spine = {net: [] for net in spine_x}
@@ -651,6 +645,49 @@ def draw_bias(layout):
         for level in (core[0].activ.bottom - 2.0, y - 2.0):
             tap("vdd", ntap.metal1[0].center().x, level)
     sheet.box("nwell", left - 3.0, well_bottom, core_right + 2.4, bar_y + 0.3)
+
+    # rest of the divider above the n-well, joined on Metal3
+    if beside < DIVIDER_UNITS:
+        upper_base = bar_y + 2.3
+        upper_x = divider_x + beside_columns * (DIVIDER_W + 1.0)
+        upper = chain(upper_x, upper_base, DIVIDER_W, DIVIDER_L, DIVIDER_UNITS - beside, per_column)
+        upper_bottom = min(box.bottom for box in upper) - 0.6
+        upper_top = max(box.top for box in upper) + 0.6
+        if upper_top + 1.3 > (len(caps) - 1) // CAP_COLUMNS * CAP_PITCH + CAP_SIDE:
+            raise ValueError("bias: the divider runs out from under the capacitor array")
+        channels.append(({"knee_n": upper_bottom, "knee_p": upper_bottom - 0.65},
+                         {"vdd": upper_top, "knee_p": upper_top + 0.65, "knee_n": upper_top + 1.3}))
+        middles.append(upper_base + per_column * (DIVIDER_L + 1.22) / 2)
+        low, high = divider[-1].center(), upper[0].center()
+        sheet.stack(low.x, low.y, "metal1", "metal3")
+        sheet.stack(high.x, high.y, "metal1", "metal3")
+        sheet.wire(DIVIDER_TAPS.get(beside, f"tap{beside}"), "metal3", [(low.x, low.y), (low.x, high.y), (high.x, high.y)], 0.4)
+        divider += upper[1:]
+
+    # divider taps
+    for index, net in sorted(DIVIDER_TAPS.items()) + [(DIVIDER_UNITS, "vdd")]:
+        if net == "vcm":
+            continue
+        pad = divider[index]
+        place = index if index <= beside else index - beside
+        if place % per_column:
+            # A tap between two stacked units leaves on a track at its own height, because a drop
+            # to a channel would cross the unit below it.
+            tap(net, pad.center().x, pad.center().y)
+        else:
+            to_channel(net, pad, block=int(index > beside))
+
+    # vcm tap to the nearest vcm bottom plate in its column
+    vcm = divider[next(index for index, net in DIVIDER_TAPS.items() if net == "vcm")].center()
+    column = int(vcm.x // CAP_PITCH)
+    if vcm.x - column * CAP_PITCH > CAP_SIDE:
+        raise ValueError("bias: the vcm tap falls between two capacitor columns")
+    plate_y = min((row * CAP_PITCH + CAP_SIDE / 2 for (place, row), nets in grid.items() if place == column and nets[1] == "vcm"),
+                  key=lambda y: abs(y - vcm.y))
+    sheet.stack(vcm.x, vcm.y, "metal1", "metal3")
+    sheet.wire("vcm", "metal3", [(vcm.x, vcm.y), (vcm.x, plate_y)], 0.4)
+    sheet.stack(vcm.x, plate_y, "metal3", "metal5")
+    sheet.pin("vcm", "metal3", vcm.x - 0.2, vcm.y - 0.2, vcm.x + 0.2, vcm.y + 0.2)
 
     vgn_cap = next(place for place, nets in grid.items() if nets[0] == "vgn")
     if vgn_cap[0] != 0:
