@@ -3,9 +3,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
-SIGNOFF_CONFIGS := $(filter-out $(LOCKED),$(CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out $(LOCKED) signoff/crossings.toml,$(CONFIGS))
+# The kit's PCells need klayout.db, which the EDA image's Python has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_CELLS := ota clamp bias
+GDS := $(CORE_CELLS:%=build/gds/%.gds)
 
-.PHONY: setup rtl test check signoff sim hazard clean
+.PHONY: setup rtl layout rules test check signoff sim hazard crossings picture clean
 
 setup:
 	bash scripts/setup.sh
@@ -22,12 +26,22 @@ build/rtl/biquad_cal_tb.vvp: tests/rtl/biquad_cal_tb.sv rtl/biquad_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s biquad_cal_tb -o $@ tests/rtl/biquad_cal_tb.sv rtl/biquad_cal.sv
 
-# Project's own tests: measurement code and the logic in Icarus
-check: rtl build/rtl/biquad_cal_tb.vvp
+# Drawn core, one GDS a cell
+layout: $(GDS)
+
+$(GDS) &: scripts/layout.py
+	$(LAYOUT_PYTHON) scripts/layout.py build/gds $(CORE_CELLS)
+
+# Our own measurement of LU.b and the wide-metal spacing rules
+rules: layout
+	$(LAYOUT_PYTHON) scripts/rules.py $(GDS)
+
+# Project's own tests: measurement code, the logic in Icarus, our rule check
+check: rtl build/rtl/biquad_cal_tb.vvp rules
 	vvp -n build/rtl/biquad_cal_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -45,3 +59,11 @@ clean:
 # Recovery at tt with and without the clamps, recorded in doc/hazard.rst
 hazard:
 	bash scripts/hazard.sh
+
+# Block and filter benches at the crossings, recorded by hand in doc/crossings.rst
+crossings: rtl layout
+	bash scripts/crossings.sh
+
+# Picture of the drawn core for the datasheet
+picture: layout
+	$(LAYOUT_PYTHON) scripts/layout_picture.py build/gds doc/images/core_layout.png

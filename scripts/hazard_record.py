@@ -6,6 +6,8 @@ import re
 import sys
 
 FIELDS = ["trim_code", "preload1_v", "preload2_v", "settle_ms", "tail_mv"]
+# Cells that are drawn and extracted once their layout is in the configuration
+CORE_CELLS = {"ota", "clamp", "bias"}
 # Length of the recovery bench's transient, which it prints as the settle time when unsettled
 RUN_MS = 3.0
 
@@ -14,11 +16,17 @@ def netlist(text):
     """Which netlists the run simulated, from the last line that signoff sim prints."""
     for line in text.splitlines():
         if line.startswith("Not a sign-off."):
-            if "Schematic of" in line and "xtracted" not in line:
-                return "the schematic"
-            if "xtracted" in line:
+            if "Extracted netlists" in line:
                 return "the extracted core"
-            raise ValueError("cannot tell the netlists from: %s" % line.strip())
+            match = re.search(r"Schematic of (.*?); runs in", line)
+            if not match:
+                raise ValueError("cannot tell the netlists from: %s" % line.strip())
+            cells = {name.strip() for name in re.split(r",| and \d+ more|\band\b", match.group(1)) if name.strip()}
+            if cells & CORE_CELLS:
+                return "the schematic"
+            if "more" in match.group(1):
+                raise ValueError("the run lists only part of its schematics: %s" % line.strip())
+            return "the extracted core"
     raise ValueError("no 'Not a sign-off.' line in the output")
 
 

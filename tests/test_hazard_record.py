@@ -29,5 +29,7 @@ def test_record_says_when_neither_run_entered_the_mode():
 
 def test_netlist_comes_from_the_last_line():
     assert hazard_record.netlist("Not a sign-off. Schematic of ota, clamp; runs in x\n") == "the schematic"
+    extracted = "Not a sign-off. Schematic of trim_array, comparator, sg13g2_buf_1, sg13g2_inv_1; runs in x\n"
+    assert hazard_record.netlist(extracted) == "the extracted core"
     with pytest.raises(ValueError):
         hazard_record.netlist("recovery tt: settle_ms=0.4\n")
