@@ -14,8 +14,9 @@ xndiode ngate ngate vss vss sg13_lv_nmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p p
 xnmirror pgate ngate vss vss sg13_lv_nmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches the diode
 
 * start-up
-* Seven extra divider units sit below the main divider. While the cell is
-* off, start_tap rests near vdd/2 and the xstart pair pulls pgate down. Once
+* Fourteen extra units, 4 Mohm, sit below the 3.7 Mohm main divider. While
+* the cell is off, start_tap rests above vdd/2 and the xstart pair pulls
+* pgate down; seven units gave 46 us start-up at slow_cold once extracted. Once
 * ngate rises, xsense shorts those units and xstart is left with a few mV of
 * gate drive. The pair is stacked to cut its leakage at fast_hot.
 xstarta pgate start_tap stack vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long and stacked for low leakage
@@ -106,7 +107,14 @@ xoff3 off2 off3 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while t
 xoff4 off3 off4 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
 xoff5 off4 off5 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
 xoff6 off5 off6 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
-xoff7 off6 start_tap vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff7 off6 off7 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff8 off7 off8 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff9 off8 off9 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff10 off9 off10 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff11 off10 off11 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff12 off11 off12 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff13 off12 off13 vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
+xoff14 off13 start_tap vss rhigh w=0.5u l=99u ; 0.29 Mohm, only carries current while the cell is off
 
 * vcm decoupling, 20 pF split between the rails
 xcvcm1 vcm vss cap_cmim w=36.5u l=36.5u ; 2 pF unit

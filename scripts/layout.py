@@ -407,7 +407,7 @@ def draw_bias(layout):
     # counts and sizes the schematic may still change
     WIDE_UNITS = 4
     RCELL_W, RCELL_L, RCELL_SEGMENTS = 0.5, 210.0, 2
-    STARTUP_W, STARTUP_L, STARTUP_UNITS = 0.5, 99.0, 7
+    STARTUP_W, STARTUP_L, STARTUP_UNITS = 0.5, 99.0, 14
     DIVIDER_W, DIVIDER_L, DIVIDER_UNITS = 1.0, 50.0, 52
     DIVIDER_TAPS = {11: "knee_n", 26: "vcm", 41: "knee_p"}
     VCM_CAPS = 10

@@ -13,6 +13,12 @@ fi
 
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
 
+# The layout script and our rule check import klayout.db
+layout_python=${PYTHON_EXE:-python3}
+if ! "$layout_python" -c "import klayout.db" 2>/dev/null; then
+  "$layout_python" -m pip install --quiet --no-cache-dir --disable-pip-version-check klayout
+fi
+
 # Tools of the machine image that no registry serves
 missing=0
 for tool in ngspice iverilog vvp signoff; do
