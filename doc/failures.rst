@@ -78,3 +78,21 @@ The stop on cal_done stayed true after the clock was gated, so the resumed run s
 Deck tests failed now and then with 'Bad address'
 -------------------------------------------------
 The deck tests started their simulations from two worker threads, and about one full test run in five failed with 'OSError: Bad address' as a thread started signoff. The simulations are now started from the test session's own thread, still two at a time.
+
+Supply current above the stretch row
+------------------------------------
+The filter drew 10.03 uA at tt on the schematic (calibration.idd_ua, sign-off run of the schematic) against the stretch row of 9 uA: three amplifiers at 2.95 uA each and the bias at 1.16 uA. Three attempts were made, each judged by block runs on the schematic at the sign-off corners.
+
+1. Tail from three units to two, with the compensation centred again (Cc 0.65 pF, Rz 145 kohm). Each amplifier fell from 2.952 to 2.737 uA at tt. Slew stayed 0.267 V/us at slow_cold, the sink's ratio to the clamped load stayed 1.36, phase margin in place was 81.9 degrees at slow_cold and 68.5 at fast_hot, and the gain 71.2 dB at fast_hot. Output noise rose to 137 uVrms at 85 C, within its 200 uVrms row.
+2. The cascode-bias string from four units to eight in series, with its diode at 0.5/40 um. Each amplifier fell to 2.710 uA at tt, with a GBW of 1.45 MHz and phase margins of 73.9, 78.9 and 67.8 degrees at tt, slow_cold and fast_hot.
+3. The vcm divider from 26 units to 52 of the same 71 kohm. The bias fell from 1.164 to 0.858 uA with the clamp knee at 0.2996 V. vcm noise rose from 20 to 27 uVrms and the output noise at tt to 136 uVrms, within its row. The operating point of the core then drew 8.99 uA at tt.
+
+The nine sink units were left alone: eight fail the sink's ratio at slow_cold (see Sink current above its count).
+
+Bias start-up slower with the longer divider
+--------------------------------------------
+With 52 divider units the start-up segment of seven units rested lower while the cell was off, and the extracted bias settled in 30.3 us at tt and 45.9 us at slow_cold (startup bench, signoff/core.toml), near the 50 us row. Fourteen units, 4 Mohm against the divider's 3.7 Mohm, give 27.0 us at tt, 26.9 us at slow_cold and 8.7 us at fast_hot on the extracted cell.
+
+Amplifier loop bench loaded vcm
+-------------------------------
+The first amplifier_loop deck returned the 1 Mohm loads to the bias cell's vcm, which must carry no current. The load currents moved the divider and closed a positive loop through the amplifiers' plus inputs, so the operating point was wrong. The loads now return to a buffered copy of vcm, as the filter's resistors return to virtual grounds.
