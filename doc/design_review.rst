@@ -26,13 +26,13 @@ Results come from the schematic. Rows with a figure of a bench in signoff/biquad
      - serious at a crossing
      - The series switch sits at vcm with L = 0.5 um, and Ron x C stays below 10 ns at slow_cold.
      - trim_switch.ron_c_ns, and the crossing run
-     - Ron x C is 2.7 ns at tt and 5.0 ns at slow_cold in the trim_switch block run. The crossing run has not been made and is listed in signoff/pending.
+     - Ron x C is 2.7 ns at tt and 5.0 ns at slow_cold in the trim_switch block run. In the crossing run (``make crossings``, recorded in the crossings note) it is 4.1 ns at ss, -20 C, 1.08 V with bcs passives, where the AC search finds code 40 and Q is 5.16.
    * - 3
      - At fast_hot a gate-driven clamp leaked 4.6 to 16 nS (Q 4.42 to 4.52) and passed only 0.25 uA at 0.38 V at the high knee.
      - serious
      - Source-driven clamps with the bulk on the rail and replica-biased gates.
      - clamp_dc, ac.q at fast_hot, recovery.settle_ms, and recovery at ff, 85 C, 1.08 V
-     - At tt the clamp passes 0.064 nA at 0.10 V, 0.10 nS at rest and 0.9 uA by 0.371 V. At fast_hot it passes 0.212 nA at 0.10 V against the 0.2 nA budget, which is listed. Q at fast_hot is 5.03 and recovery takes 0.44 ms at tt. The crossing run has not been made.
+     - At tt the clamp passes 0.064 nA at 0.10 V, 0.10 nS at rest and 0.9 uA by 0.371 V. At fast_hot it passes 0.212 nA at 0.10 V against the 0.2 nA budget, which is listed. Q at fast_hot is 5.03 and recovery takes 0.44 ms at tt. In the crossing run at ff, 85 C, 1.08 V the clamp passes 0.214 nA at 0.10 V, Q is 4.90 and recovery takes 0.45 ms on the extracted core.
    * - 4
      - A one-clock kick cancels its own charge and leaves about 1.4 mV. Trial 1 then timed out and cal_err rose on a healthy filter.
      - serious
@@ -99,3 +99,27 @@ Results come from the schematic. Rows with a figure of a bench in signoff/biquad
      - vcm may carry no current, DC or signal, so a source referred to it must buffer it. The benches take the input's DC level from vcm through a buffer.
      - the port table, and calibration.gain_db
      - Handled. The gain is +0.084 dB at tt.
+   * - 15
+     - The AC trim search was copied in the ac, noise and recovery decks, so a change to one could leave the others searching by another rule.
+     - moderate
+     - The search is kept once, in benches/trim_search.inc, which the three decks include.
+     - the deck tests of tests/test_decks.py, and the ac, noise and recovery benches of the sign-off run
+     - Fixed. The three decks include the one file, and their deck tests pass.
+   * - 16
+     - The hazard record showed the filter without clamps recovering in 0.70 ms against 0.44 ms with them, without saying that neither run entered the oscillatory mode.
+     - moderate
+     - The record says plainly when the mode was not triggered without the clamps either, and that the map of the mode comes with the behavioural model.
+     - tests/test_hazard_record.py, and ``make hazard`` on the extracted core
+     - Fixed. The run of 2026-12-24 gives 0.486 ms with the clamps and 0.696 ms without, and prints the note. The map is not made yet.
+   * - 17
+     - The README's figures did not say whether they came from the schematic or an extracted layout, or which run made them.
+     - moderate
+     - Each figure of the README says its source and names its run.
+     - the README's Results section, read against the run it names
+     - Fixed in the README.
+   * - 18
+     - At slow_cold the logic found code 1 (code 0 at 10.34 kHz) and at fast_hot code 60 (code 63 at 9.73 kHz), so each end of the trim range was about 3 % away, and mismatch might use it up.
+     - moderate
+     - Ten mismatch samples of the ac bench at both corners, and the three crossings.
+     - ``signoff sim signoff/biquad.toml ac --samples 10`` at slow_cold and fast_hot, and ``make crossings``, recorded in the crossings note
+     - Met. Every sample finds code 1 at slow_cold, where code 0 gives at least 10.28 kHz, and code 60 at fast_hot, where code 63 gives at most 9.74 kHz. The crossings need codes 12 to 60. The array was not widened.

@@ -65,22 +65,28 @@ The stretch row of 9 uA is missed by 1.03 uA. The open items, each with its reas
 | rtl/biquad_cal.sv | calibration logic, synthesisable SystemVerilog |
 | benches/ | ngspice decks and the command benches with their measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code and the logic's own Icarus testbench |
-| doc/ | design review table, failure log, hazard record |
+| scripts/layout.py | the drawn core: one klayout.db script that draws ota, clamp and bias with the kit's PCells |
+| scripts/rules.py | our own check of latch-up rule LU.b and of the wide-metal spacing rules on a drawn GDS |
+| scripts/ | also the set-up, the hazard record, the crossing runs and the core picture |
+| tests/ | tests of the measurement code and of the rule check, planted faults, and the logic's own Icarus testbench |
+| doc/ | design review table, failure log, hazard record, crossings note, picture of the drawn core |
 
 ## Build and test
 
-The project needs the machine's EDA image: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. On a fresh machine:
+The project needs the machine's EDA image: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module `klayout.db` (in the image's `$PYTHON_EXE`), and `signoff`, the project's sign-off command. On a fresh machine:
 
 ```
 make setup
 make test
 ```
 
-`make setup` installs the Python test runner and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `.ci/run` runs the same two steps.
+`make setup` installs the Python test runner, KLayout's Python module where that Python lacks it, and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `.ci/run` runs the same two steps.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is where the filter is today.
 
 Other targets:
+- `make layout` draws the core into build/gds/ (ota, clamp, bias); `make rules` runs our rule check on it. Both run in `make test`.
+- `make crossings` runs each block's shortest bench and the filter's ac and recovery benches at three crossings outside the sign-off corners, and ten mismatch samples of the ac bench at slow_cold and fast_hot. It is not part of CI; its figures are in doc/crossings.rst.
+- `make picture` draws doc/images/core_layout.png from the GDS.
 - `make sim` runs the calibrated filter at the typical corner, from power-up with its logic, and prints its figures.
 - `make hazard` runs the recovery case at tt with and without the clamps and writes doc/hazard.rst. It is a record, not a gate.
