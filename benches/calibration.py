@@ -40,7 +40,11 @@ def transient_deck(env, root):
 * SPICE's own default tolerances. XSPICE lowers trtol to 1 once a digital
 * device is present, which with the clock's edges made this run about 2.5
 * times longer.
-.options reltol=1e-3 xtrtol=7
+* Trapezoidal integration and KLU: with the extracted core, gear stopped
+* with 'timestep too small' as the comparator toggled (0.26 ms with Sparse,
+* 1.75 ms with KLU). The kit's spiceinit warns that KLU does not suit every
+* run, so its results were compared with Sparse over the first 60 us.
+.options reltol=1e-3 xtrtol=7 klu method=trap
 
 * Supply ramp
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

@@ -96,3 +96,7 @@ With 52 divider units the start-up segment of seven units rested lower while the
 Amplifier loop bench loaded vcm
 -------------------------------
 The first amplifier_loop deck returned the 1 Mohm loads to the bias cell's vcm, which must carry no current. The load currents moved the divider and closed a positive loop through the amplifiers' plus inputs, so the operating point was wrong. The loads now return to a buffered copy of vcm, as the filter's resistors return to virtual grounds.
+
+Calibration stopped as the comparator toggled
+---------------------------------------------
+With the extracted amplifiers, clamps and bias, the power-up run at tt (`signoff sim signoff/biquad.toml calibration --corner tt`) stopped with 'timestep too small' each time just as v2 crossed the comparator's threshold: at 0.262 ms with gear integration and the Sparse solver (again at 0.262 ms with rshunt=1e12 added), at 1.755 ms with KLU, and at 0.648 ms with KLU, a second kit buffer ahead of the bridge and 1 ns bridge edges. With 1 ns bridges and trapezoidal integration, d_cosim reported a time reversal in its Icarus shim at 1.703 ms and stopped; d_cosim cannot take back a step that the analog solver rejects. The cause inside the solver was not isolated. Trapezoidal integration with KLU, and the bridges as they were, ran the whole 7 ms at tt (code 21, f0 9.995 kHz, 32 minutes on one thread), at slow_cold (code 1, 10.065 kHz, 30 minutes) and at fast_hot (code 60, 10.041 kHz, 36 minutes). The deck sets both and keeps reltol 1e-3 and trtol 7.
