@@ -65,6 +65,12 @@ ebuf vsrc 0 vcm 0 1
 rsrc vsrc vin 10k
 cload vout 0 2p
 {codes}
+
+* Start the operating point at rest. The three amplifiers close one loop with
+* no capacitor at DC; with the extracted amplifiers at tt the loop broken at
+* the inverter needed source stepping without these.
+.nodeset v(vout)={{vdd/2}} v(xdut.v2)={{vdd/2}} v(xdut.v3)={{vdd/2}} v(xdut.tian_x)={{vdd/2}}
+.nodeset v(xdut.n1)={{vdd/2}} v(xdut.n2)={{vdd/2}} v(xdut.n3)={{vdd/2}}
 vin_on in_on 0 dc {{vdd}}
 vq_on q_on 0 dc {{vdd}}
 vneg_on neg_on 0 dc 0

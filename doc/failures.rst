@@ -100,3 +100,7 @@ The first amplifier_loop deck returned the 1 Mohm loads to the bias cell's vcm, 
 Calibration stopped as the comparator toggled
 ---------------------------------------------
 With the extracted amplifiers, clamps and bias, the power-up run at tt (`signoff sim signoff/biquad.toml calibration --corner tt`) stopped with 'timestep too small' each time just as v2 crossed the comparator's threshold: at 0.262 ms with gear integration and the Sparse solver (again at 0.262 ms with rshunt=1e12 added), at 1.755 ms with KLU, and at 0.648 ms with KLU, a second kit buffer ahead of the bridge and 1 ns bridge edges. With 1 ns bridges and trapezoidal integration, d_cosim reported a time reversal in its Icarus shim at 1.703 ms and stopped; d_cosim cannot take back a step that the analog solver rejects. The cause inside the solver was not isolated. Trapezoidal integration with KLU, and the bridges as they were, ran the whole 7 ms at tt (code 21, f0 9.995 kHz, 32 minutes on one thread), at slow_cold (code 1, 10.065 kHz, 30 minutes) and at fast_hot (code 60, 10.041 kHz, 36 minutes). The deck sets both and keeps reltol 1e-3 and trtol 7.
+
+Stability bench found no direct operating point at tt
+-----------------------------------------------------
+In the first clean sign-off run with the extracted core, the stability deck that breaks the loop at the inverter stopped at tt: dynamic and true gmin stepping failed (a singular matrix at the first amplifier's compensation node) and only source stepping found the operating point, which the bench counts as a failed run. The three amplifiers close one loop with no capacitor at DC. The deck now sets the amplifier outputs and summing nodes to vdd/2 with .nodeset, and `signoff sim signoff/biquad.toml stability` then finds the operating point by gmin stepping at tt, slow_cold and fast_hot, with phase margins of 74.1, 79.6 and 65.2 degrees at the worst amplifier and code.
