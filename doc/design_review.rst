@@ -80,7 +80,7 @@ Results come from the schematic. Rows with a figure of a bench in signoff/biquad
      - note
      - The clock stops when cal_done rises, and the transient uses SPICE's default tolerances.
      - the CI run's own time
-     - A whole sign-off run took 24 minutes on 8 cores.
+     - With the schematic a whole sign-off run took 24 minutes on 8 cores. With the extracted core the clean-clone CI run of 2026-12-24 took 46 minutes on 8 cores, most of it the three calibration transients run side by side, against about 30 minutes aimed for.
    * - 12
      - The recovery bench's .ic set only the outputs, so the DC solution left each capacitor with about 0.1 V, below the knee. The row then passed without reaching the clamps.
      - serious

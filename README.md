@@ -24,24 +24,29 @@ Two-integrator loops have a stationary nonlinear oscillation, held up by amplifi
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout), in the run `signoff run signoff/biquad.toml` of 2026-12-24, at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). That run ended in SIGNOFF OPEN, because the rows of the model, the logic bench and the flow have no bench yet.
+Every figure below comes from the clean-clone CI run of 2026-12-24 (`.ci/run` on commit b89e7c1, 46 minutes on 8 cores). The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics; that run ended in SIGNOFF OPEN, because the rows of the model, the logic bench and the flow have no bench yet. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match).
 
-| row | limit | tt | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| f0 after calibration | 9.7 to 10.3 kHz | 9.991 | 10.063 | 10.037 | calibration.f0_khz |
-| code found by the logic | | 21 | 1 | 60 | calibration.trim_code |
-| Q, untrimmed | 4.5 to 5.5 | 5.07 | 5.30 | 5.03 | ac.q |
-| Q over 10 mismatch samples at tt | 4.5 to 5.5 | 4.95 to 5.16 | | | ac.q |
-| tone gain at 10 kHz after calibration | within 0.5 dB at tt, 1 dB elsewhere | +0.084 | +0.423 | -0.067 | calibration.gain_db |
-| calibration, power-up to within 10 mV of rest | at most 4 ms | 3.01 | 3.01 | 3.15 | calibration.settle_ms |
-| recovery from a preload to opposite rails | at most 2 ms | 0.44 | 0.31 | 0.49 | recovery.settle_ms |
-| supply current, calibrated, clock stopped | at most 18 uA at tt (9 uA stretch) | 10.03 | | | calibration.idd_ua |
-| output noise, 10 Hz to 100 kHz | at most 200 uVrms at 27 C and 85 C | 121.1 and 126.5 | | | noise.out_uvrms |
-| phase margin, each amplifier in place, codes 0 and 63 | at least 55 deg | 77.1 | 81.7 | 70.9 | stability.pm_deg |
-| bias start-up, 10 us and 1 ms ramps | at most 50 us | 9.6 | 11.9 | 7.8 | startup.settle_us |
-| undamped frequency, model against transistors | within 3 % | not built | | | model.fosc_error_pct |
+| row | limit | worst figure | bench |
+|---|---|---|---|
+| f0 after calibration | 9.7 to 10.3 kHz | 10.065 kHz | calibration.f0_khz |
+| Q, untrimmed | 4.5 to 5.5 | 5.27 | ac.q |
+| Q over 10 mismatch samples at tt | 4.5 to 5.5 | 5.10 | ac.q |
+| tone gain at 10 kHz after calibration, tt | within 0.5 dB | +0.023 dB | calibration.gain_db |
+| tone gain at 10 kHz after calibration | within 1 dB | +0.387 dB | calibration.gain_db |
+| calibration, power-up to within 10 mV of rest | at most 4 ms | 3.150 ms | calibration.settle_ms |
+| recovery from a preload to opposite rails | at most 2 ms | 0.493 ms | recovery.settle_ms |
+| supply current, calibrated, clock stopped, tt | at most 18 uA (9 uA stretch) | 8.988 uA | calibration.idd_ua |
+| output noise, 10 Hz to 100 kHz, 27 C and 85 C | at most 200 uVrms | 136.7 uVrms | noise.out_uvrms |
+| phase margin, each amplifier in place, codes 0 and 63 | at least 55 deg | 65.2 deg | stability.pm_deg |
+| bias start-up, 10 us and 1 ms ramps | at most 50 us | 27.0 us | startup.settle_us |
+| undamped frequency, model against transistors | within 3 % | not built | model.fosc_error_pct |
 
-The stretch row of 9 uA is missed by 1.03 uA. The open items, each with its reason, are in signoff/pending. The filter has no memory, so the specification's memory pattern test does not apply.
+| core row | limit | worst figure | bench |
+|---|---|---|---|
+| phase margin of the drawn amplifier in each of its loops | at least 55 deg | 65.9 deg | amplifier_loop.pm_deg |
+| bias start-up, extracted | at most 50 us | 27.0 us | startup.settle_us |
+
+The stretch row of 9 uA is met. The open items, each with its reason, are in signoff/pending. The filter has no memory, so the specification's memory pattern test does not apply.
 
 ## Ports
 
