@@ -3,7 +3,7 @@ Design review
 
 The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added rows 12 to 14. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands.
 
-Results come from the schematic. Rows with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session.
+Results come from the schematic unless a row names another run. Rows with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session.
 
 .. list-table::
    :header-rows: 1
