@@ -18,6 +18,7 @@ module amplifier #(
     parameter real V_OUT_HIGH  = 1.15,
     parameter real BIAS_SCALE  = 1.0
 ) (
+    input  logic step,
     input  real vp,
     input  real vn,
     input  real out,
@@ -36,7 +37,7 @@ module amplifier #(
 
     real wanted;
 
-    always @* begin
+    always @(negedge step) begin
         wanted = OMEGA_T * ((vp - vn) - (out - VCM) / A0);
         if (wanted > SLEW_RISE_V_S * BIAS_SCALE)
             slope = SLEW_RISE_V_S * BIAS_SCALE;

@@ -63,10 +63,19 @@ module biquad_model #(
     real i_r12, i_r31, i_r23, i_lead;
 
     // Loop resistors and the lead across R31
-    assign i_r12  = (vout - n2) / R_OHM;
-    assign i_r31  = (v3 - n1) / R_OHM;
-    assign i_r23  = (v2 - n3) / R_OHM;
-    assign i_lead = C_LEAD_F * slope_v3;
+    initial begin
+        i_r12 = 0.0;
+        i_r31 = 0.0;
+        i_r23 = 0.0;
+        i_lead = 0.0;
+    end
+
+    always @(negedge step) begin
+        i_r12  = (vout - n2) / R_OHM;
+        i_r31  = (v3 - n1) / R_OHM;
+        i_r23  = (v2 - n3) / R_OHM;
+        i_lead = C_LEAD_F * slope_v3;
+    end
 
     switches #(
         .STEP_S(STEP_S), .VDD(VDD), .R_IN_OHM(5.0 * R_OHM), .R_Q_OHM(5.0 * R_OHM),

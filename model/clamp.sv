@@ -11,6 +11,7 @@ module clamp #(
     parameter real DECADE_NEG_V = 0.06,
     parameter bit  PRESENT      = 1'b1
 ) (
+    input  logic step,
     input  real v,     // out - sum
     output real i      // from out into sum
 );
@@ -28,11 +29,9 @@ module clamp #(
             side = I_TOP * (1.0 + LN10 * (x - top_v) / decade);
     endfunction
 
-    always @* begin
-        if (PRESENT)
-            i = side(v, KNEE_POS_V, DECADE_POS_V) - side(-v, KNEE_NEG_V, DECADE_NEG_V);
-        else
-            i = 0.0;
-    end
+    initial i = 0.0;
+
+    always @(negedge step)
+        i = PRESENT ? side(v, KNEE_POS_V, DECADE_POS_V) - side(-v, KNEE_NEG_V, DECADE_NEG_V) : 0.0;
 
 endmodule

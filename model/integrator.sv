@@ -46,7 +46,7 @@ module integrator #(
         .I_SOURCE_A(I_SOURCE_A), .I_SINK_A(I_SINK_A),
         .V_OUT_LOW(V_OUT_LOW), .V_OUT_HIGH(V_OUT_HIGH), .BIAS_SCALE(BIAS_SCALE)
     ) amp (
-        .vp(VCM), .vn(sum), .out(out), .slope(slope),
+        .step(step), .vp(VCM), .vn(sum), .out(out), .slope(slope),
         .i_source(i_source), .i_sink(i_sink), .v_low(v_low), .v_high(v_high)
     );
 
@@ -54,7 +54,7 @@ module integrator #(
         .KNEE_POS_V(KNEE_POS_V), .KNEE_NEG_V(KNEE_NEG_V),
         .DECADE_POS_V(DECADE_POS_V), .DECADE_NEG_V(DECADE_NEG_V), .PRESENT(CLAMPED)
     ) limiter (
-        .v(out - sum), .i(i_clamp)
+        .step(step), .v(out - sum), .i(i_clamp)
     );
 
     function automatic real capacitance(input logic [5:0] bits);

@@ -35,14 +35,11 @@ module inverter #(
         .I_SOURCE_A(I_SOURCE_A), .I_SINK_A(I_SINK_A),
         .V_OUT_LOW(V_OUT_LOW), .V_OUT_HIGH(V_OUT_HIGH), .BIAS_SCALE(BIAS_SCALE)
     ) amp (
-        .vp(VCM), .vn(sum), .out(out), .slope(slope),
+        .step(step), .vp(VCM), .vn(sum), .out(out), .slope(slope),
         .i_source(i_source), .i_sink(i_sink), .v_low(v_low), .v_high(v_high)
     );
 
     real i_r23, i_r33, d_out, d_sum, out_next, i_drive, i_limit;
-
-    assign i_r23 = (vin - sum) / R_OHM;
-    assign i_r33 = (out - sum) / R_OHM;
 
     initial begin
         out = VCM;
@@ -51,6 +48,8 @@ module inverter #(
     end
 
     always @(posedge step) begin
+        i_r23 = (vin - sum) / R_OHM;
+        i_r33 = (out - sum) / R_OHM;
         d_sum = (i_r23 + i_r33) * STEP_S / C_SUM_F;
 
         // Output follows the amplifier

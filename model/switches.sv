@@ -29,9 +29,11 @@ module switches #(
     output real  i_kick    // kick line into n2
 );
 
-    assign i_in  = (in_on === 1'b1) ? (vin - n1) / R_IN_OHM : 0.0;
-    assign i_q   = (q_on === 1'b1) ? (v1 - n1) / R_Q_OHM : 0.0;
-    assign i_neg = (neg_on === 1'b1) ? (v3 - n2) / R_NEG_OHM : 0.0;
+    always @(negedge step) begin
+        i_in  = (in_on === 1'b1) ? (vin - n1) / R_IN_OHM : 0.0;
+        i_q   = (q_on === 1'b1) ? (v1 - n1) / R_Q_OHM : 0.0;
+        i_neg = (neg_on === 1'b1) ? (v3 - n2) / R_NEG_OHM : 0.0;
+    end
 
     real v_kick, v_kick_next;
     logic started = 1'b0;
@@ -39,6 +41,9 @@ module switches #(
     initial begin
         v_kick = 0.0;
         i_kick = 0.0;
+        i_in = 0.0;
+        i_q = 0.0;
+        i_neg = 0.0;
     end
 
     always @(posedge step) begin

@@ -11,7 +11,7 @@ if [ ${#packages[@]} -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y "${packages[@]}"
 fi
 
-python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
 
 # The layout script and our rule check import klayout.db
 layout_python=${PYTHON_EXE:-python3}

@@ -1,0 +1,139 @@
+`timescale 1ns/1ps
+
+// Power-up calibration of the model with the calibration logic: the clock
+// runs from the start, rst_n rises at 50 us, and the clock stops once cal_done
+// rises, as in the transistor bench. After the output has settled, a short
+// input pulse rings the damped filter, and the ring's frequency and decay give
+// its f0 and Q at the found code.
+module model_calibration_tb;
+
+    parameter real STEP_S             = 10e-9;
+    parameter real VDD                = 1.2;
+    parameter real VCM                = 0.6;
+    parameter real R_OHM              = 1e6;
+    parameter real C_FIXED_F          = 9.9e-12;
+    parameter real C_LSB_F            = 0.28e-12;
+    parameter real C_LEAD_F           = 0.5e-12;
+    parameter real C_KICK_F           = 0.5e-12;
+    parameter real C_SUM_F            = 0.2e-12;
+    parameter real C_LOAD_F           = 2e-12;
+    parameter real GBW_HZ             = 1.45e6;
+    parameter real A0_DB              = 75.0;
+    parameter real SLEW_RISE_V_S      = 0.5e6;
+    parameter real SLEW_FALL_V_S      = 0.5e6;
+    parameter real I_SOURCE_A         = 20e-6;
+    parameter real I_SINK_A           = 1.8e-6;
+    parameter real V_OUT_LOW          = 0.05;
+    parameter real V_OUT_HIGH         = 1.15;
+    parameter real CLAMP_KNEE_POS_V   = 0.30;
+    parameter real CLAMP_KNEE_NEG_V   = 0.30;
+    parameter real CLAMP_DECADE_POS_V = 0.06;
+    parameter real CLAMP_DECADE_NEG_V = 0.06;
+    parameter real CMP_HYST_V         = 7e-3;
+    parameter real CMP_OFFSET_V       = 0.0;
+    parameter real CMP_DELAY_S        = 0.5e-6;
+    parameter real BIAS_SCALE         = 1.0;
+    parameter bit  CLAMPED            = 1'b1;
+    parameter real RESET_AT_S         = 50e-6;
+    parameter real SETTLE_BAND_V      = 10e-3;
+    parameter real RING_AT_S          = 5e-3;
+    parameter real STOP_S             = 7e-3;
+
+    real vin, vout, v2, vcm;
+    logic clk, rst_n, clock_on;
+    logic [5:0] trim;
+    logic in_on, q_on, neg_on, cmp_en, kick, cmp, cal_done, cal_err;
+
+    biquad_cal logic_block (
+        .clk(clk), .rst_n(rst_n), .cmp(cmp), .trim(trim), .in_on(in_on), .q_on(q_on),
+        .neg_on(neg_on), .cmp_en(cmp_en), .kick(kick), .cal_done(cal_done), .cal_err(cal_err)
+    );
+
+    biquad_model #(
+        .STEP_S(STEP_S), .VDD(VDD), .VCM(VCM), .R_OHM(R_OHM),
+        .C_FIXED_F(C_FIXED_F), .C_LSB_F(C_LSB_F), .C_LEAD_F(C_LEAD_F), .C_KICK_F(C_KICK_F),
+        .C_SUM_F(C_SUM_F), .C_LOAD_F(C_LOAD_F), .GBW_HZ(GBW_HZ), .A0_DB(A0_DB),
+        .SLEW_RISE_V_S(SLEW_RISE_V_S), .SLEW_FALL_V_S(SLEW_FALL_V_S),
+        .I_SOURCE_A(I_SOURCE_A), .I_SINK_A(I_SINK_A), .V_OUT_LOW(V_OUT_LOW), .V_OUT_HIGH(V_OUT_HIGH),
+        .CLAMP_KNEE_POS_V(CLAMP_KNEE_POS_V), .CLAMP_KNEE_NEG_V(CLAMP_KNEE_NEG_V),
+        .CLAMP_DECADE_POS_V(CLAMP_DECADE_POS_V), .CLAMP_DECADE_NEG_V(CLAMP_DECADE_NEG_V),
+        .CMP_HYST_V(CMP_HYST_V), .CMP_OFFSET_V(CMP_OFFSET_V), .CMP_DELAY_S(CMP_DELAY_S),
+        .BIAS_SCALE(BIAS_SCALE), .CLAMPED(CLAMPED)
+    ) dut (
+        .vin(vin), .trim(trim), .in_on(in_on), .q_on(q_on), .neg_on(neg_on), .cmp_en(cmp_en),
+        .kick(kick), .vout(vout), .v2(v2), .vcm(vcm), .cmp(cmp)
+    );
+
+    // 1 MHz clock, stopped once cal_done rises
+    initial begin
+        clk = 1'b0;
+        clock_on = 1'b1;
+        forever begin
+            #500 clk = clock_on;
+            #500 clk = 1'b0;
+        end
+    end
+
+    always @(posedge cal_done) clock_on = 1'b0;
+
+    real done_at, settled_at, t_now, rest;
+    initial begin
+        if (STEP_S <= 0.0 || RING_AT_S >= STOP_S)
+            $fatal(1, "STEP_S must be positive and RING_AT_S before STOP_S");
+        done_at = -1.0;
+        settled_at = -1.0;
+        vin = VCM;
+        rst_n = 1'b0;
+        #(RESET_AT_S * 1e9) rst_n = 1'b1;
+    end
+
+    always @(posedge cal_done) begin
+        done_at = $realtime * 1e-9;
+        $display("cal_done_ms %.4f", done_at * 1e3);
+        $display("trim_code %0d", trim);
+        $display("cal_err %0d", cal_err);
+    end
+
+    // Settling to rest, then a 1 us, 50 mV input pulse and the ring
+    real last, peak, crossing_last;
+    integer crossings;
+    initial begin
+        last = 0.0;
+        peak = 0.0;
+        crossings = 0;
+        forever begin
+            #(STEP_S * 1e9);
+            t_now = $realtime * 1e-9;
+            if (done_at > 0.0 && t_now < RING_AT_S) begin
+                if (vout - vcm > SETTLE_BAND_V || vcm - vout > SETTLE_BAND_V)
+                    settled_at = -1.0;
+                else if (settled_at < 0.0)
+                    settled_at = t_now;
+            end
+            if (t_now >= RING_AT_S && t_now < RING_AT_S + 1e-6)
+                vin = VCM + 0.05;
+            else
+                vin = VCM;
+            if (t_now >= RING_AT_S + 1e-6) begin
+                if (vout - vcm > peak) peak = vout - vcm;
+                if (vcm - vout > peak) peak = vcm - vout;
+                if (last < 0.0 && vout - vcm >= 0.0) begin
+                    $display("ring %.9e %.6e", t_now - STEP_S * (vout - vcm) / (vout - vcm - last), peak);
+                    peak = 0.0;
+                end
+            end
+            last = vout - vcm;
+            if (t_now >= STOP_S) begin
+                if (done_at < 0.0)
+                    $display("cal_done never rose");
+                else if (settled_at < 0.0)
+                    $display("never settled");
+                else
+                    $display("settle_ms %.4f", settled_at * 1e3);
+                $display("done");
+                $finish;
+            end
+        end
+    end
+
+endmodule

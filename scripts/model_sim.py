@@ -1,0 +1,76 @@
+"""Running the real-number model in Icarus with a set of fitted parameters."""
+
+import os
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = sorted(os.path.join(ROOT, "model", name) for name in os.listdir(os.path.join(ROOT, "model"))
+               if name.endswith(".sv"))
+LOGIC = os.path.join(ROOT, "rtl", "biquad_cal.sv")
+REQUIRED = ["VDD", "VCM", "R_OHM", "C_FIXED_F", "C_LSB_F", "GBW_HZ", "SLEW_RISE_V_S", "SLEW_FALL_V_S",
+            "I_SOURCE_A", "I_SINK_A", "V_OUT_LOW", "V_OUT_HIGH", "CLAMP_KNEE_POS_V", "CLAMP_KNEE_NEG_V"]
+
+
+class ModelError(Exception):
+    pass
+
+
+def read_parameters(path):
+    """NAME=VALUE lines, as the model bench writes them."""
+    parameters = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            name, sep, value = line.partition("=")
+            if not sep:
+                raise ModelError("%s line %d is not NAME=VALUE" % (path, number))
+            try:
+                parameters[name.strip()] = float(value)
+            except ValueError:
+                raise ModelError("%s line %d has no number" % (path, number))
+    missing = [name for name in REQUIRED if name not in parameters]
+    if missing:
+        raise ModelError("%s lacks %s" % (path, ", ".join(missing)))
+    return parameters
+
+
+def run(top, bench, settings, folder, logic=False):
+    """Compile the model with one testbench and its parameters, run it, and return its lines."""
+    os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, top + ".vvp")
+    command = ["iverilog", "-g2012", "-s", top, "-o", image]
+    for name, value in sorted(settings.items()):
+        if isinstance(value, float):
+            value = repr(value)
+        command += ["-P", "%s.%s=%s" % (top, name, value)]
+    sources = ([LOGIC] if logic else []) + MODEL + [os.path.join(ROOT, "benches", bench)]
+    compiled = subprocess.run(command + sources, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ModelError("iverilog failed in %s: %s" % (folder, compiled.stderr.strip()))
+    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, top + ".log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    lines = result.stdout.splitlines()
+    if result.returncode != 0 or "done" not in lines:
+        raise ModelError("vvp failed in %s: %s" % (folder, (result.stderr or result.stdout).strip()[-400:]))
+    return lines
+
+
+def ring_f0(rings):
+    """f0 and Q from the rising crossings of a decaying ring, (time, peak) pairs.
+
+    The poles are -sigma +- j omega_d, so omega0 is the root of the sum of their squares.
+    """
+    import math
+    usable = [(time, peak) for time, peak in rings if peak > 1e-7]
+    if len(usable) < 4:
+        raise ModelError("the ring has fewer than four cycles")
+    first, last = usable[1], usable[-1]
+    cycles = len(usable) - 2
+    period = (last[0] - first[0]) / cycles
+    sigma = math.log(first[1] / last[1]) / (last[0] - first[0])
+    omega_d = 2 * math.pi / period
+    omega0 = math.hypot(omega_d, sigma)
+    return omega0 / (2 * math.pi), omega0 / (2 * sigma)
