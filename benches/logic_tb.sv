@@ -7,26 +7,18 @@ module logic_tb;
     // SEQUENCE "calibrate" runs one calibration from rest, "typical" the reset
     // and repeat cases one after another, and "no_oscillation" a calibration
     // with the model's R_neg held off (and S_Q held on with DAMPED).
+    // Model parameters come from benches/logic.py, which also times the
+    // model's own undamped loop to judge the found code. END_CODE is the code
+    // the search must stop at when 10 kHz lies beyond the range, else -1.
     parameter string CASE = "typical";
     parameter string SEQUENCE = "typical";
-    parameter real   RC_FACTOR = 1.0;
-    parameter real   CENTRE_CODE = -1000.0;
     parameter bit    DAMPED = 1'b0;
-    parameter bit    SPAN = 1'b0;
+    parameter real   R_OHM = 1.0e6;
+    parameter real   C_FIXED_F = 9.9e-12;
+    parameter real   C_LSB_F = 0.28e-12;
     parameter real   GBW_HZ = 1.45e6;
     parameter real   SLEW_V_S = 0.5e6;
     parameter real   CLAMP_KNEE_V = 0.30;
-
-    localparam real PI = 3.14159265358979;
-    localparam real TARGET_HZ = 10.0e3;
-    localparam real R_NOMINAL = 1.0e6;
-    localparam real C_FIXED_F = 9.9e-12;
-    localparam real C_LSB_F = 0.28e-12;
-
-    // R puts 1/(2 pi R C(code)) at 10 kHz for CENTRE_CODE when that is given
-    localparam real R_OHM = CENTRE_CODE > -100.0 ?
-                            1.0 / (2.0 * PI * TARGET_HZ * (C_FIXED_F + CENTRE_CODE * C_LSB_F)) :
-                            RC_FACTOR * R_NOMINAL;
 
     localparam real CLOCK_NS = 1000.0;
     localparam real RELEASE_NS = 50.0e3;
@@ -49,23 +41,13 @@ module logic_tb;
 
     biquad_cal dut (.*);
 
-    generate
-        if (SPAN) begin : span
-            biquad_model #(
-                .R_OHM(R_OHM), .C_FIXED_F(C_FIXED_F), .C_LSB_F(C_LSB_F), .GBW_HZ(GBW_HZ),
-                .SLEW_RISE_V_S(SLEW_V_S), .SLEW_FALL_V_S(SLEW_V_S),
-                .CLAMP_KNEE_POS_V(CLAMP_KNEE_V), .CLAMP_KNEE_NEG_V(CLAMP_KNEE_V)
-            ) model (
-                .vin(vcm), .trim(trim), .in_on(in_on), .q_on(model_q_on), .neg_on(model_neg_on),
-                .cmp_en(cmp_en), .kick(kick), .vout(vout), .v2(v2), .vcm(vcm), .cmp(cmp));
-        end else begin : typical
-            biquad_model #(
-                .R_OHM(R_OHM), .C_FIXED_F(C_FIXED_F), .C_LSB_F(C_LSB_F)
-            ) model (
-                .vin(vcm), .trim(trim), .in_on(in_on), .q_on(model_q_on), .neg_on(model_neg_on),
-                .cmp_en(cmp_en), .kick(kick), .vout(vout), .v2(v2), .vcm(vcm), .cmp(cmp));
-        end
-    endgenerate
+    biquad_model #(
+        .R_OHM(R_OHM), .C_FIXED_F(C_FIXED_F), .C_LSB_F(C_LSB_F), .GBW_HZ(GBW_HZ),
+        .SLEW_RISE_V_S(SLEW_V_S), .SLEW_FALL_V_S(SLEW_V_S),
+        .CLAMP_KNEE_POS_V(CLAMP_KNEE_V), .CLAMP_KNEE_NEG_V(CLAMP_KNEE_V)
+    ) model (
+        .vin(vcm), .trim(trim), .in_on(in_on), .q_on(model_q_on), .neg_on(model_neg_on),
+        .cmp_en(cmp_en), .kick(kick), .vout(vout), .v2(v2), .vcm(vcm), .cmp(cmp));
 
     always begin
         #(CLOCK_NS / 2.0);
@@ -85,18 +67,6 @@ module logic_tb;
             $display("FAIL %s: %s", name, what);
         end
     endtask
-
-    function automatic real undamped_hz(input int code);
-        return 1.0 / (2.0 * PI * R_OHM * (C_FIXED_F + code * C_LSB_F));
-    endfunction
-
-    function automatic int ideal_code();
-        int best = 0;
-        for (int code = 1; code < 64; code++) begin
-            if ($abs(undamped_hz(code) - TARGET_HZ) < $abs(undamped_hz(best) - TARGET_HZ)) best = code;
-        end
-        return best;
-    endfunction
 
     // Outputs unknown on a clock while out of reset
     int unknown_clocks = 0;
@@ -119,21 +89,11 @@ module logic_tb;
                               cal_done, in_on, q_on, neg_on, cmp_en));
     endtask
 
-    // We accept the ideal code or a neighbour. The count resolves one clock in
-    // 200 (0.5 %), and the model's own loop runs about 1 % below 1/(2 pi R C)
-    // at the typical GBW, while a code step is 1.0 % (code 63) to 2.8 % (code
-    // 0). Beyond the range the search must stop at the end code.
+    // benches/logic.py judges the found code against the model's own
+    // undamped frequencies
     task automatic check_code(input string name);
-        int ideal;
-        logic beyond;
-
-        ideal = ideal_code();
-        beyond = undamped_hz(0) < TARGET_HZ || undamped_hz(63) > TARGET_HZ;
-        if (beyond)
-            check(trim === ideal[5:0], name, $sformatf("code %0d, range end %0d", trim, ideal));
-        else
-            check(trim !== 6'bx && $unsigned(trim) + 1 >= ideal && $unsigned(trim) <= ideal + 1, name,
-                  $sformatf("code %0d, ideal %0d (%.3f kHz there)", trim, ideal, undamped_hz(ideal) / 1.0e3));
+        check(trim !== 6'bx, name, "found code is known");
+        $display("FOUND %s %0d", name, trim);
     endtask
 
     // Release on a falling clock edge with the clock running

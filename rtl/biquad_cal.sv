@@ -5,7 +5,9 @@
 // comparator against the 1 MHz clock. Six SAR trials keep a bit when two
 // periods end within 200 clocks, then the found code and the code plus one are
 // timed again and the one nearer 200 clocks wins. Reset forces the damped,
-// connected state at any time, with or without a clock.
+// connected state at any time, with or without a clock. A trial that sees no
+// crossing kicks again and repeats once, counting only once the ring of a
+// damped loop would have died, and a second miss sets cal_err.
 module biquad_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,10 +23,11 @@ module biquad_cal (
 );
 
     localparam logic [5:0]  RESET_CODE     = 6'd21;
-    localparam logic [10:0] SETTLE_CLOCKS  = 11'd128;
-    localparam logic [10:0] START_CLOCKS   = 11'd256;
-    localparam logic [10:0] TIMEOUT_CLOCKS = 11'd1024;
-    localparam logic [10:0] SYNC_CLOCKS    = 11'd2;
+    localparam logic [12:0] SETTLE_CLOCKS  = 13'd128;
+    localparam logic [12:0] START_CLOCKS   = 13'd256;
+    localparam logic [12:0] TIMEOUT_CLOCKS = 13'd1024;
+    localparam logic [12:0] SYNC_CLOCKS    = 13'd2;
+    localparam logic [12:0] HOLD_CLOCKS    = 13'd4096;
     localparam logic [11:0] TARGET_CLOCKS  = 12'd200;
     localparam logic [11:0] COUNT_MAX      = 12'hfff;
 
@@ -76,7 +79,7 @@ module biquad_cal (
     logic [2:0]  bit_index, bit_index_next;
     logic [5:0]  code, code_next;
     logic [5:0]  trim_next;
-    logic [10:0] timer, timer_next;
+    logic [12:0] timer, timer_next;
     logic [11:0] count, count_next;
     logic [11:0] count_lower, count_lower_next;
     logic        crossed, crossed_next;
@@ -89,6 +92,7 @@ module biquad_cal (
     logic [5:0]  mask, found;
     logic [11:0] distance_lower, distance_upper;
     logic        upper_wins, undamped_next;
+    logic [12:0] ignore_until, timeout_at;
 
     assign count_step = (count == COUNT_MAX) ? COUNT_MAX : count + 12'd1;
     assign mask  = 6'd1 << bit_index;
@@ -101,13 +105,20 @@ module biquad_cal (
     assign undamped_next = (state_next == START) || (state_next == WAIT) ||
                            (state_next == COUNT);
 
+    // A retried trial ignores crossings for 4 ms after its kick. A healthy
+    // loop grows and goes on crossing; a damped one rings for a few periods
+    // after a kick (longer at code 63), and that ring must not pass for an
+    // oscillation.
+    assign ignore_until = retry ? HOLD_CLOCKS : SYNC_CLOCKS;
+    assign timeout_at   = retry ? HOLD_CLOCKS + TIMEOUT_CLOCKS - 13'd1 : TIMEOUT_CLOCKS - 13'd1;
+
     always_comb begin
         state_next       = state;
         phase_next       = phase;
         bit_index_next   = bit_index;
         code_next        = code;
         trim_next        = trim;
-        timer_next       = (timer == TIMEOUT_CLOCKS) ? timer : timer + 11'd1;
+        timer_next       = (timer == timeout_at) ? timer : timer + 13'd1;
         count_next       = count;
         count_lower_next = count_lower;
         crossed_next     = crossed;
@@ -121,7 +132,7 @@ module biquad_cal (
 
         case (state)
             SETTLE: begin
-                if (timer == SETTLE_CLOCKS - 11'd1) begin
+                if (timer == SETTLE_CLOCKS - 13'd1) begin
                     state_next = START;
                     timer_next = '0;
                     kick_next  = 1'b0;
@@ -129,7 +140,7 @@ module biquad_cal (
             end
 
             START: begin
-                if (timer == START_CLOCKS - 11'd1) begin
+                if (timer == START_CLOCKS - 13'd1) begin
                     state_next     = WAIT;
                     phase_next     = SEARCH;
                     bit_index_next = 3'd5;
@@ -144,12 +155,12 @@ module biquad_cal (
             // changed belongs to the old code, so the first two clocks of a
             // trial ignore rises.
             WAIT: begin
-                if (rise && timer >= SYNC_CLOCKS) begin
+                if (rise && timer >= ignore_until) begin
                     state_next   = COUNT;
                     timer_next   = '0;
                     count_next   = '0;
                     crossed_next = 1'b0;
-                end else if (timer == TIMEOUT_CLOCKS - 11'd1) begin
+                end else if (timer == timeout_at) begin
                     timeout = 1'b1;
                 end
             end
@@ -166,7 +177,7 @@ module biquad_cal (
                         bit_keep  = 1'b1;
                         measured  = count_step;
                     end
-                end else if (timer == TIMEOUT_CLOCKS - 11'd1) begin
+                end else if (timer == TIMEOUT_CLOCKS - 13'd1) begin
                     timeout = 1'b1;
                 end
             end
@@ -177,10 +188,11 @@ module biquad_cal (
         endcase
 
         // A first time-out kicks again and repeats the trial. A second one
-        // ends it with the bit cleared and no valid count.
+        // ends it with the bit cleared and no valid count, and once cal_err
+        // is set a time-out ends the trial at once.
         if (timeout) begin
             timer_next = '0;
-            if (!retry) begin
+            if (!retry && !cal_err) begin
                 retry_next = 1'b1;
                 kick_next  = ~kick;
                 state_next = WAIT;

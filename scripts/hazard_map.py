@@ -15,7 +15,8 @@ import math
 import os
 import sys
 
-import model_sim
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import model_sim  # noqa: E402
 
 RECORD_S = 8e-3
 STEP_S = 20e-9

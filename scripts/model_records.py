@@ -7,7 +7,8 @@ import json
 import os
 import sys
 
-import model_sim
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import model_sim  # noqa: E402
 
 
 def calibrate(job):

@@ -45,6 +45,8 @@ module biquad_cal_tb;
     real  target = 21.0;
     logic alive = 1'b1;
     logic revive_on_kick = 1'b0;
+    logic ring_on_kick = 1'b0;
+    int   ring_left = 0;
 
     wire running = cmp_en && neg_on && !q_on && !in_on && alive;
 
@@ -60,14 +62,23 @@ module biquad_cal_tb;
         while (running) begin
             #(half_period_ns(trim));
             cmp = running ? ~cmp : 1'b0;
+            if (ring_on_kick && ring_left > 0) begin
+                ring_left--;
+                if (ring_left == 0) alive = 1'b0;
+            end
         end
     end
 
     int kick_edges = 0;
 
+    // A damped loop rings for eight periods after each kick
     always @(kick) begin
         kick_edges++;
         if (revive_on_kick) alive = 1'b1;
+        if (ring_on_kick) begin
+            alive = 1'b1;
+            ring_left = 16;
+        end
     end
 
     // No unknown output while the clock runs
@@ -180,7 +191,18 @@ module biquad_cal_tb;
         check_restored("no oscillation");
         check(cal_err === 1'b1, "no oscillation: cal_err is low");
         check(trim === 6'd0, $sformatf("no oscillation: code %0d, expected 0", trim));
-        check(kick_edges == 9, $sformatf("no oscillation: %0d kick edges, expected 9", kick_edges));
+        // The start kick and one retry; once cal_err is set, later trials end without a kick
+        check(kick_edges == 2, $sformatf("no oscillation: %0d kick edges, expected 2", kick_edges));
+
+        // A damped loop that only rings after each kick
+        target = 21.0;
+        alive = 1'b0;
+        ring_on_kick = 1'b1;
+        reset_and_release();
+        wait_done("damped ring");
+        check_restored("damped ring");
+        check(cal_err === 1'b1, "damped ring: cal_err is low");
+        ring_on_kick = 1'b0;
 
         // Oscillation lost at the start of the third trial and brought back by a kick
         target = 40.3;

@@ -38,6 +38,7 @@ def read_parameters(path):
 
 def run(top, bench, settings, folder, logic=False):
     """Compile the model with one testbench and its parameters, run it, and return its lines."""
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, top + ".vvp")
     command = ["iverilog", "-g2012", "-s", top, "-o", image]
@@ -74,3 +75,30 @@ def ring_f0(rings):
     omega_d = 2 * math.pi / period
     omega0 = math.hypot(omega_d, sigma)
     return omega0 / (2 * math.pi), omega0 / (2 * sigma)
+
+
+def cycles(lines):
+    """(time, amplitude) of each 'cycle' line of the undamped or hazard testbench."""
+    found = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "cycle":
+            found.append((float(fields[1]), float(fields[2])))
+    return found
+
+
+def settled_frequency(found, periods=5):
+    """Mean frequency over the last whole periods, once the amplitude is within 90 % of the last cycle's."""
+    if len(found) < periods + 1:
+        raise ModelError("only %d cycles in the record" % len(found))
+    tail = found[-(periods + 1):]
+    if min(amplitude for _, amplitude in tail[1:]) < 0.9 * found[-1][1]:
+        raise ModelError("the oscillation has not settled on its limits by the end of the record")
+    return periods / (tail[-1][0] - tail[0][0])
+
+
+def undamped_hz(settings, folder, stop_s=2.5e-3, step_s=20e-9):
+    """Frequency of the model's undamped loop, settled on its clamps, at the code in settings."""
+    run_settings = dict(settings, STOP_S=stop_s, STEP_S=step_s)
+    run_settings.setdefault("KICK_AT_S", 20e-6)
+    return settled_frequency(cycles(run("model_undamped_tb", "model_undamped_tb.sv", run_settings, folder)))
