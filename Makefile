@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_CELLS := ota clamp bias
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
 
-.PHONY: setup rtl layout rules test check signoff sim hazard crossings picture clean
+.PHONY: setup rtl layout rules test check signoff sim flow hazard crossings picture clean
 
 setup:
 	bash scripts/setup.sh
@@ -52,6 +52,10 @@ test: check signoff
 
 sim: rtl
 	signoff sim signoff/biquad.toml calibration --corner tt
+
+# Logic through the kit's OpenROAD flow into build/flow
+flow:
+	env -u SIGNOFF_DIR $(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ fi
 
 # Tools of the machine image that no registry serves
 missing=0
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp signoff openroad yosys; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not installed" >&2
     missing=1
@@ -31,4 +31,5 @@ for file in /usr/local/lib/ngspice/ivlng.so /usr/local/lib/ngspice/ivlng.vpi; do
   [ -e "$file" ] || { echo "setup: $file is missing" >&2; missing=1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT" >&2; missing=1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; missing=1; }
 exit $missing
