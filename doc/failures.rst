@@ -104,3 +104,11 @@ With the extracted amplifiers, clamps and bias, the power-up run at tt (`signoff
 Stability bench found no direct operating point at tt
 -----------------------------------------------------
 In the first clean sign-off run with the extracted core, the stability deck that breaks the loop at the inverter stopped at tt: dynamic and true gmin stepping failed (a singular matrix at the first amplifier's compensation node) and only source stepping found the operating point, which the bench counts as a failed run. The three amplifiers close one loop with no capacitor at DC. The deck now sets the amplifier outputs and summing nodes to vdd/2 with .nodeset, and `signoff sim signoff/biquad.toml stability` then finds the operating point by gmin stepping at tt, slow_cold and fast_hot, with phase margins of 74.1, 79.6 and 65.2 degrees at the worst amplifier and code.
+
+Logic synthesised for a zero clock period
+-----------------------------------------
+The first run of the calibration logic through the OpenROAD flow gave 758 cells and 10,066 um^2, which filled a 110 um core to 87 %. Detailed routing there started from 388 violations and took 191 s. The platform reads the clock period for synthesis from the SDC's create_clock line, and our SDC gave it as a Tcl variable, so ABC mapped for a period of 0 ps. The period is now written as a number and ABC runs its area script (ABC_AREA), which gives 663 cells and 8,311 um^2. The core is now 129.6 by 128.52 um, filled to 54 % after the clock tree, and routing takes 81 s.
+
+Root clock buffer over the fanout limit
+---------------------------------------
+With CTS_BUF_DISTANCE at 100 um, the root clock buffer drove all 16 leaf buffers, twice the Liberty fanout limit of 8, because the tree got no buffers at its inner levels. At 50 um a level of four buffers sits between the root and the leaves, and no clock buffer drives more than five pins.

@@ -62,6 +62,30 @@ The stretch row of 9 uA is met. The open items, each with its reason, are in sig
 | cal_err | digital out | high when a trial saw no oscillation twice |
 | trim[5:0] | digital out | the code in use |
 
+## Calibration logic in the OpenROAD flow
+
+The calibration logic goes through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2), from rtl/biquad_cal.sv to the routed design with its fill cells, on two cores and with a fixed seed. The flow's configuration and constraints are in flow/. After the flow, benches/flow.py checks the final layout's design rules with the detailed router's own checker, and times it in OpenROAD with one corner loaded at a time: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, with the parasitics that the flow extracted. Early and late derates of 5 % are part of the SDC, so the flow repairs against them too.
+
+`make flow` runs it into build/flow. Under signoff it is the command bench `flow`, which works in the bench's own run folder and prints route_violations, setup_slack_ns and hold_slack_ns (the worst of the two corners), each corner's slacks, and the slew, capacitance and fanout violations of each corner. A failed step or a report that can't be read stops it with an error, and it prints no figure then.
+
+| port | constraint |
+|---|---|
+| clk | 1 MHz, 0.2 ns setup and 0.05 ns hold uncertainty |
+| rst_n, cmp | asynchronous, each into its own two-flop synchroniser: at most 5 ns to the first stage, no hold check |
+| outputs | at most 2 ns and at least 0 ns outside, counted from the mean clock arrival at the registers, 15 fF load |
+
+Every input is driven by a sg13g2_buf_1, as in the filter's top level. The die is 169.92 by 173.88 um with a 129.6 by 128.52 um core, which the 70 registers, 21 clock buffers and the rest of the logic fill to 54 % (9,003 um^2).
+
+These figures come from `signoff sim signoff/biquad.toml flow` on commit d1b291a, which took 2.5 minutes on 2 cores.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 4.622 ns | 4.846 ns |
+| hold slack | 0.337 ns | 0.113 ns |
+| slew, capacitance and fanout violations | 0 | 0 |
+
+Detailed routing left no violations (route_violations = 0), by the router's last report and by the check of the final layout with its fill cells. The worst setup slack is the 5 ns bound on rst_n to its synchroniser, because every path timed against the clock has more than 990 ns in hand. The worst hold slack is the cal_done output at the fast corner. Hold repair after the clock tree works to a 0.1 ns margin, and it put buffers on the three paths that were short of it, cmp_meta to cmp_sync among them.
+
 ## Files
 
 | path | content |
@@ -70,6 +94,7 @@ The stretch row of 9 uA is met. The open items, each with its reason, are in sig
 | rtl/biquad_cal.sv | calibration logic, synthesisable SystemVerilog |
 | benches/ | ngspice decks and the command benches with their measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| flow/ | the calibration logic's OpenROAD flow: configuration, SDC, tracks, routing layers, the step after the clock tree, the timing and rule-check scripts |
 | scripts/layout.py | the drawn core: one klayout.db script that draws ota, clamp and bias with the kit's PCells |
 | scripts/rules.py | our own check of latch-up rule LU.b and of the wide-metal spacing rules on a drawn GDS |
 | scripts/ | also the set-up, the hazard record, the crossing runs and the core picture |
@@ -78,7 +103,7 @@ The stretch row of 9 uA is met. The open items, each with its reason, are in sig
 
 ## Build and test
 
-The project needs the machine's EDA image: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module `klayout.db` (in the image's `$PYTHON_EXE`), and `signoff`, the project's sign-off command. On a fresh machine:
+The project needs the machine's EDA image: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module `klayout.db` (in the image's `$PYTHON_EXE`), and `signoff`, the project's sign-off command. On a fresh machine:
 
 ```
 make setup
@@ -93,5 +118,6 @@ Other targets:
 - `make layout` draws the core into build/gds/ (ota, clamp, bias); `make rules` runs our rule check on it. Both run in `make test`.
 - `make crossings` runs each block's shortest bench and the filter's ac and recovery benches at three crossings outside the sign-off corners, and ten mismatch samples of the ac bench at slow_cold and fast_hot. It is not part of CI; its figures are in doc/crossings.rst.
 - `make picture` draws doc/images/core_layout.png from the GDS.
+- `make flow` places and routes the calibration logic into build/flow and prints its figures. The same bench runs in `make test` under signoff.
 - `make sim` runs the calibrated filter at the typical corner, from power-up with its logic, and prints its figures.
 - `make hazard` runs the recovery case at tt with and without the clamps and writes doc/hazard.rst. It is a record, not a gate.
