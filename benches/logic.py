@@ -171,7 +171,12 @@ def judge_code(folder, check, code, parameters):
     frequencies = {}
     for trial in range(max(0, code - 1), min(63, code + 1) + 1):
         settings = dict(model_settings(parameters), CODE=trial)
-        frequencies[trial] = model_sim.undamped_hz(settings, os.path.join(folder, "%s_code%d" % (check, trial)))
+        settings.setdefault("R_OHM", 1e6)
+        try:
+            frequencies[trial] = model_sim.undamped_hz(settings, os.path.join(folder, "%s_code%d" % (check, trial)))
+        except model_sim.ModelError as error:
+            return False, "FAIL %s: code %d, the model's undamped loop at code %d could not be timed: %s" % (
+                check, code, trial, error)
     best = min(frequencies, key=lambda trial: abs(frequencies[trial] - TARGET_HZ))
     error = abs(frequencies[code] - TARGET_HZ)
     ok = error <= abs(frequencies[best] - TARGET_HZ) + COUNT_RESOLUTION_HZ

@@ -97,8 +97,15 @@ def settled_frequency(found, periods=5):
     return periods / (tail[-1][0] - tail[0][0])
 
 
-def undamped_hz(settings, folder, stop_s=2.5e-3, step_s=20e-9):
-    """Frequency of the model's undamped loop, settled on its clamps, at the code in settings."""
-    run_settings = dict(settings, STOP_S=stop_s, STEP_S=step_s)
+def undamped_hz(settings, folder, periods=12, step_s=20e-9):
+    """Frequency of the model's undamped loop, settled on its clamps, at the code in settings.
+
+    The second capacitor starts charged to 0.25 V, near the clamps, and the run lasts
+    the given number of periods at the loop's RC frequency.
+    """
+    import math
+    code = settings["CODE"]
+    rc_hz = 1 / (2 * math.pi * settings["R_OHM"] * (settings["C_FIXED_F"] + code * settings["C_LSB_F"]))
+    run_settings = dict(settings, STOP_S=0.1e-3 + periods / rc_hz, STEP_S=step_s, PRELOAD_V=0.25)
     run_settings.setdefault("KICK_AT_S", 20e-6)
     return settled_frequency(cycles(run("model_undamped_tb", "model_undamped_tb.sv", run_settings, folder)))

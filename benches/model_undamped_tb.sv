@@ -2,7 +2,8 @@
 
 // Undamped loop of the model at a fixed code: damping open, input off, R_neg
 // closed and one falling kick, as in the power-up trials. Prints each rising
-// crossing of v2 through vcm with the cycle's peak deviation.
+// crossing of v2 through vcm with the cycle's peak deviation. PRELOAD_V starts
+// the second capacitor charged, so the loop reaches its clamps sooner.
 module model_undamped_tb;
 
     parameter real STEP_S             = 10e-9;
@@ -35,6 +36,7 @@ module model_undamped_tb;
     parameter integer CODE            = 21;
     parameter real KICK_AT_S          = 20e-6;
     parameter real STOP_S             = 2e-3;
+    parameter real PRELOAD_V          = 0.0;
 
     real vin, vout, v2, vcm;
     logic [5:0] trim;
@@ -67,7 +69,8 @@ module model_undamped_tb;
         trim = CODE[5:0];
         kick = 1'b1;
         vin = VCM;
-        #(KICK_AT_S * 1e9) kick = 1'b0;
+        #0.001 dut.integrator2.out = VCM + PRELOAD_V;
+        #(KICK_AT_S * 1e9 - 0.001) kick = 1'b0;
     end
 
     // Rising crossings of v2 through vcm
