@@ -15,9 +15,32 @@ Larger load and cascode devices
 -------------------------------
 An 8u/8u PMOS load lowered the mirror pole, costing 17 % of GBW and 9 degrees of margin. A 32u/4u cascode and a second-stage device at L = 1.5 um also cost margin for little gain. All three were taken back.
 
-Clamp leakage at 85 C (open)
-----------------------------
-A clamp passes 0.212 nA at 0.10 V at fast_hot against the 0.2 nA budget. The NMOS knee sits 7 mV inside the replica setting, because the clamp runs at 0.30 V drain-source while the diode replica sees only its own gate voltage, and the slope is 74.5 mV a decade against 71 ideal. Length, width and finger changes got no lower than 0.211 nA. Q at fast_hot is 5.03, so the row that the budget protects is met.
+Clamp leakage at 85 C (out of reach)
+------------------------------------
+A clamp passes 0.211 nA at 0.10 V at fast_hot against the plan's 0.2 nA budget. Both sides sit at
+about 0.21 nA: the PMOS knee is 0.300 V with 74.8 mV a decade, and the NMOS knee sits 7 mV inside
+its replica setting, because the clamp runs at 0.30 V drain-source while the diode replica sees
+only its own gate voltage. Meeting 0.2 nA needs both knees about 2 mV higher or the slope 0.6 mV a
+decade steeper. The slope is UT ln 10 times the slope factor at 85 C, which the device's size
+hardly moves. The knees come from the divider taps of the bias cell, one of 52 units apart (about
+23 mV at fast_hot), so a 2 mV step needs a new divider and replica design, and it would cost 6 %
+of the current at 0.39 V. Six attempts on the devices, each with the bench's replica changed alike,
+ran the clamp_dc block bench at fast_hot on the schematic (``signoff sim`` of 2026-12-24):
+
+===============================  ====================  ======================
+change                           worst at 0.10 V (nA)  least at 0.39 V (uA)
+===============================  ====================  ======================
+none (drawn clamp, extracted)    0.2114                1.056
+NMOS L = 2 um                    0.2115                0.939
+NMOS w = 1 um, 1 finger          0.2119                0.941
+NMOS 4 fingers of 1 um           0.2116                1.056
+PMOS L = 2 um                    0.2135                0.851
+PMOS w = 4 um                    0.2123                0.938
+PMOS 4 fingers                   0.2127                1.067
+===============================  ====================  ======================
+
+None reaches 0.2 nA, so the budget stays unmet with its best figure of 0.211 nA. Q at fast_hot is
+5.03, so the row that the budget protects is met.
 
 Clamp PMOS too narrow at fast_hot
 ---------------------------------
