@@ -1,25 +1,71 @@
 #!/usr/bin/env bash
-# Recovery at tt with the clamps and with a copy of the netlist without them.
-# Writes doc/hazard.rst; a record, not a gate.
+# Runs behind doc/hazard.rst: the model at each corner, its map of the
+# oscillatory mode and its long records, and the transistor runs that check
+# them. A record, not a gate; it takes about an hour on 8 cores.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/hazard
+workers=${HAZARD_WORKERS:-6}
 rm -rf "$out"
 mkdir -p "$out"
 
-sed '/^xclamp[12] /d' cells/biquad_core.spice > "$out/biquad_core_unclamped.spice"
-if grep -q '^xclamp' "$out/biquad_core_unclamped.spice"; then
-  echo "hazard: clamps left in the unclamped copy" >&2
-  exit 1
-fi
-sed -e "s#^\.include cells/biquad_core.spice#.include $out/biquad_core_unclamped.spice#" \
-    -e "s#^\.include trim_search.inc#.include $PWD/benches/trim_search.inc#" benches/recovery.sp > "$out/recovery_unclamped.sp"
-grep -q "$out/biquad_core_unclamped.spice" "$out/recovery_unclamped.sp"
-grep -q "$PWD/benches/trim_search.inc" "$out/recovery_unclamped.sp"
-sed -e 's#^deck = "benches/recovery.sp"#deck = "'"$out"'/recovery_unclamped.sp"#' signoff/biquad.toml > "$out/hazard.toml"
-grep -q "recovery_unclamped.sp" "$out/hazard.toml"
+# Fitted parameters of the model at each corner
+signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot -j 3 --out "$out/model" | tee "$out/model.txt"
+parameters=()
+for corner in tt slow_cold fast_hot; do
+  file="$out/model/spec/model/$corner/model_parameters.txt"
+  [ -s "$file" ] || { echo "hazard: no fitted parameters at $corner" >&2; exit 1; }
+  parameters+=("$corner=$file")
+done
 
-signoff sim signoff/biquad.toml recovery --corner tt --samples 0 | tee "$out/clamped.txt"
-signoff sim "$out/hazard.toml" recovery --corner tt --samples 0 | tee "$out/unclamped.txt"
-python3 scripts/hazard_record.py "$out/clamped.txt" "$out/unclamped.txt" > doc/hazard.rst
-cat doc/hazard.rst
+# Model: whole calibrations with the logic, the undamped loop, and the map
+python3 scripts/model_records.py --parameters "${parameters[@]}" --out "$out/records" \
+  --result "$out/records.json" --workers "$workers" | tee "$out/records.txt"
+python3 scripts/hazard_map.py --parameters "${parameters[@]}" --out "$out/map" \
+  --result "$out/map.json" --workers "$workers" | tee "$out/map.txt"
+
+# Transistors: recovery at tt with and without the clamps, in copies of the
+# bench that also write the output's waveform for the datasheet
+python3 scripts/hazard_variants.py "$out/variants" 1 4 10 > "$out/variants.txt"
+for kind in clamped unclamped; do
+  core=$PWD/cells/biquad_core.spice
+  [ "$kind" = unclamped ] && core=$PWD/$out/variants/biquad_core_unclamped.spice
+  sed -e "s#^\.include cells/biquad_core.spice#.include $core#" \
+      -e "s#^\.include trim_search.inc#.include $PWD/benches/trim_search.inc#" \
+      -e 's#^\.endc#let vdev = v(vout) - rest\nset wr_vecnames\nset wr_singlescale\nwrdata recovery.txt vdev\n.endc#' \
+      benches/recovery.sp > "$out/recovery_$kind.sp"
+  grep -q "^.include $core" "$out/recovery_$kind.sp"
+  grep -q "^wrdata recovery.txt vdev" "$out/recovery_$kind.sp"
+  sed -e 's#^deck = "benches/recovery.sp"#deck = "'"$PWD/$out"'/recovery_'"$kind"'.sp"#' signoff/biquad.toml > "$out/recovery_$kind.toml"
+  grep -q "recovery_$kind.sp" "$out/recovery_$kind.toml"
+  signoff sim "$out/recovery_$kind.toml" recovery --corner tt --samples 0 --out "$out/recovery_$kind" | tee "$out/$kind.txt"
+done
+python3 scripts/hazard_record.py "$out/clamped.txt" "$out/unclamped.txt" > "$out/recovery.rst"
+
+# Transistors: the map's lock check at three bias scales, tt and slow_cold
+# A 10 mV preload (a fraction 1/60 of the way to the rails at 1.2 V) tells a
+# linear instability from the nonlinear mode.
+for config in $(cat "$out/variants.txt"); do
+  name=$(basename "$config" .toml)
+  signoff sim "$config" hazard_lock --corner tt,slow_cold --samples 0 --at preload=1,0.0167 -j 4 \
+    --out "$out/$name" | tee "$out/$name.txt"
+done
+
+# Transistors: the undamped loop at the found code, with and without the clamps
+signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot -j 3 -D undamped=found \
+  --out "$out/undamped_clamped" | tee "$out/undamped_clamped.txt" || true
+
+# Transistors: a whole calibration at tt without the clamps
+mkdir -p "$out/calibration"
+sed -e "s#\"cells/biquad_core.spice\"#\"$PWD/$out/variants/biquad_core_unclamped.spice\"#" \
+    -e "s#sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))#sys.path.insert(0, os.path.join(os.getcwd(), \"benches\"))#" \
+    benches/calibration.py > "$out/calibration/calibration_unclamped.py"
+grep -q "biquad_core_unclamped.spice" "$out/calibration/calibration_unclamped.py"
+sed -e "s#^command = \"python3 benches/calibration.py\"#command = \"python3 $PWD/$out/calibration/calibration_unclamped.py\"#" \
+    signoff/biquad.toml > "$out/calibration/unclamped.toml"
+grep -q "calibration_unclamped.py" "$out/calibration/unclamped.toml"
+signoff sim "$out/calibration/unclamped.toml" calibration --corner tt -j 1 --out "$out/calibration/run" | tee "$out/calibration.txt"
+
+# Plots
+python3 scripts/plots.py hazard-map doc/images/hazard_map.png "$out/map.json"
+echo "hazard: results in $out"

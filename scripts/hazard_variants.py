@@ -65,7 +65,7 @@ def configuration(out, name, core, bias):
     if ".include cells/biquad_core.spice\n" not in deck:
         raise VariantError("the lock-check deck does not include the core as expected")
     deck = deck.replace(".include cells/biquad_core.spice\n", ".include %s\n" % core)
-    deck = deck.replace(".include trim_search.inc", ".include %s" % os.path.join(ROOT, "benches", "trim_search.inc"))
+    deck = deck.replace(".include trim_code.inc", ".include %s" % os.path.join(ROOT, "benches", "trim_code.inc"))
     deck_path = os.path.join(out, "hazard_lock_%s.sp" % name)
     write(deck_path, deck)
 

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md from recorded runs, and its curves with scripts/plots.py.
+
+Every table cell comes from a run named on the command line: the filter and
+the core from a whole signoff run (extracted core), the schematic from a
+signoff sim run with --schematic, and the model from make hazard's records.
+"""
+
+import argparse
+import csv
+import json
+import os
+import statistics
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+# Rows that the model's long records measure, and the record field of each
+MODELLED = {"f0_after_calibration": "f0_khz", "q": "q", "calibration_time": "settle_ms"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(folder):
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.exists(path):
+        raise DatasheetError("no %s" % path)
+    values = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            try:
+                value = float(row["value"])
+            except ValueError:
+                raise DatasheetError("%s: %s at %s is not a number" % (path, row["row"], row["where"]))
+            values.setdefault(row["row"], []).append((row["where"], value))
+    return values
+
+
+def spread(pairs):
+    """Least, typical (tt, or the mean of the tt samples) and greatest value."""
+    if not pairs:
+        return None
+    typical = [value for where, value in pairs if where == "tt" or where.startswith("tt ")]
+    return (min(value for _, value in pairs), statistics.mean(typical) if typical else None,
+            max(value for _, value in pairs))
+
+
+def cell(triple):
+    if triple is None:
+        return "not run"
+    return " / ".join("%.4g" % value if value is not None else "-" for value in triple)
+
+
+def limit(spec):
+    unit = (" " + spec["unit"]) if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return "%g to %g%s" % (spec["min"], spec["max"], unit)
+    if "min" in spec:
+        return "at least %g%s" % (spec["min"], unit)
+    return "at most %g%s" % (spec["max"], unit)
+
+
+def model_spread(records, row):
+    field = MODELLED.get(row)
+    if not field or records is None:
+        return None
+    pairs = [(record["corner"], record[field]) for record in records["calibrations"]
+             if record["clamped"] and field in record]
+    return spread(pairs)
+
+
+def table(specs, sources, records):
+    lines = ["| row | limit | model | schematic | extracted |", "|---|---|---|---|---|"]
+    for spec in specs:
+        name = spec["name"]
+        label = name.replace("_", " ")
+        if spec.get("stretch"):
+            label += " (stretch)"
+        extracted = spread(sources["extracted"].get(name, []))
+        schematic = spread(sources["schematic"].get(name, [])) if sources["schematic"] is not None else None
+        if name.startswith(("logic", "flow", "model")):
+            schematic = "n/a"
+        lines.append("| %s | %s | %s | %s | %s |" % (
+            label, limit(spec), cell(model_spread(records, name)),
+            schematic if isinstance(schematic, str) else cell(schematic), cell(extracted)))
+    return lines
+
+
+def plot(kind, out, inputs):
+    command = [sys.executable, os.path.join(ROOT, "scripts", "plots.py"), kind, out] + inputs
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError("plot %s failed: %s" % (out, result.stderr.strip()))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--extracted", required=True, help="signoff run folder of the filter, build/signoff/biquad")
+    parser.add_argument("--core", required=True, help="signoff run folder of the core, build/signoff/core")
+    parser.add_argument("--schematic", required=True, help="signoff sim --schematic folder of the filter")
+    parser.add_argument("--hazard", required=True, help="make hazard's folder, build/hazard")
+    parser.add_argument("--runs", required=True, help="JSON file naming each run: extracted, schematic, hazard")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    args = parser.parse_args()
+
+    with open(args.runs) as handle:
+        runs = json.load(handle)
+    for key in ("extracted", "schematic", "hazard"):
+        if key not in runs:
+            raise DatasheetError("%s does not name the %s run" % (args.runs, key))
+    with open(os.path.join(ROOT, "signoff", "biquad.limits.toml"), "rb") as handle:
+        filter_specs = tomllib.load(handle)["spec"]
+    with open(os.path.join(ROOT, "signoff", "core.limits.toml"), "rb") as handle:
+        core_specs = tomllib.load(handle)["spec"]
+    with open(os.path.join(args.hazard, "records.json")) as handle:
+        records = json.load(handle)
+    sources = {"extracted": read_values(args.extracted), "schematic": read_values(args.schematic)}
+    core = read_values(args.core)
+
+    images = os.path.join(args.out, "images")
+    plot("ac", os.path.join(images, "ac_response.png"),
+         ["%s=%s" % (corner, os.path.join(args.extracted, "spec", "calibration", corner, "calibration_ac.txt"))
+          for corner in CORNERS])
+    plot("calibration", os.path.join(images, "calibration.png"),
+         ["with clamps=%s" % os.path.join(args.extracted, "spec", "calibration", "tt", "calibration_tran.txt"),
+          "clamps removed=%s" % os.path.join(args.hazard, "calibration", "run", "spec", "calibration", "tt",
+                                             "calibration_tran.txt")])
+    plot("recovery", os.path.join(images, "recovery.png"),
+         ["with clamps=%s" % os.path.join(args.hazard, "recovery_clamped", "spec", "recovery", "tt", "recovery.txt"),
+          "clamps removed=%s" % os.path.join(args.hazard, "recovery_unclamped", "spec", "recovery", "tt",
+                                             "recovery.txt")])
+    plot("hazard-map", os.path.join(images, "hazard_map.png"), [os.path.join(args.hazard, "map.json")])
+
+    with open(os.path.join(ROOT, "doc", "datasheet.in.md")) as handle:
+        template = handle.read()
+    text = template.format(
+        filter_table="\n".join(table(filter_specs, sources, records)),
+        core_table="\n".join(table(core_specs, {"extracted": core, "schematic": None}, None)),
+        extracted_run=runs["extracted"], schematic_run=runs["schematic"], hazard_run=runs["hazard"])
+    with open(os.path.join(args.out, "datasheet.md"), "w") as handle:
+        handle.write(text)
+    print("datasheet: %s" % os.path.join(args.out, "datasheet.md"))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DatasheetError, OSError, KeyError, ValueError) as error:
+        print("error: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,81 @@
+# wrapsafe biquad datasheet
+
+<!-- doc/datasheet.md is generated from this template by scripts/datasheet.py; edit the template. -->
+
+The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for the telemetry path of a power-management chip on IHP SG13G2. It centres at 10 kHz with a Q of 5 and unity gain at f0, runs from one supply of 1.08 V to 1.32 V, and draws about 9 uA once calibrated. At power-up its logic runs the loop undamped against a 1 MHz clock and trims a 6-bit capacitor code common to both integrators until the oscillation sits at 10 kHz. A MOS clamp across each integrator capacitor keeps the amplifiers out of saturation and slew, in that trial and after any disturbance.
+
+## Block diagram
+
+```
+            S_in   R_in 5M                         R12 1M
+ vin ──────/ ───/\/\/──┐                  ┌──────/\/\/───┐
+                       │    ┌─C1(code)─┐  │              │    ┌─C2(code)─┐
+            R31 1M     ├────┤ clamp1   ├──┤              ├────┤ clamp2   ├──┐
+ v3 ──┬────/\/\/───────┤    └─RQ 5M─S_Q┘  │              │    └──────────┘  │
+      └──C_lead────────┤                  │              │                  │
+                       n1 ──[OTA1 −]──────┴── v1 = vout   n2 ──[OTA2 −]─────┴── v2
+                    vcm ──[OTA1 +]                     vcm ──[OTA2 +]
+   v3 ──R_neg 10M──S_neg── n2        kick ──C_k 0.5p── n2        v2 ──[comparator]── logic
+
+                 R23 1M
+ v2 ──────────/\/\/──┬── n3 ──[OTA3 −]──┬── v3 = −v2
+                     └───── R33 1M ─────┘
+```
+
+The three amplifiers are two-stage Miller OTAs biased from a constant-gm cell on rhigh, so their bandwidth follows 1/RC and the phase lead across R31 cancels their excess phase at every corner. Each trim array is 9.9 pF of fixed MIM plus six binary bits of 0.28 pF. The calibration logic (rtl/biquad_cal.sv) drives the switches through kit standard cells.
+
+## Electrical characteristics
+
+Each cell gives the least, the typical (tt) and the greatest value over the sign-off corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Rows with samples or extra conditions take every sample and condition into the least and greatest value, and the mean of the tt values as typical. "not run" means that the source has no figure for the row; the model covers only the rows that its long records measure.
+
+The sources are:
+
+- model: {hazard_run}
+- schematic: {schematic_run}
+- extracted: {extracted_run}
+
+{filter_table}
+
+The logic and flow rows are figures of the logic bench around the model and of the OpenROAD flow, which no netlist of the filter bears on, so they appear under extracted only because that run made them.
+
+Drawn core, extracted (same run as the filter):
+
+{core_table}
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V, one supply |
+| vin | analog in | signal at a DC level of vcm, at most 100 mV peak, source impedance up to 10 kΩ |
+| vout | analog out | band-pass output at a DC level of vcm, load up to 2 pF |
+| vcm | analog out | vdd/2 reference for the signal source, which must carry no current, so a source referred to it buffers it |
+| clk | digital in | 1 MHz calibration clock, which must run from the rise of rst_n until cal_done |
+| rst_n | digital in | asynchronous, low forces the safe state without a clock, and its rise starts a calibration |
+| cal_done | digital out | high once the code is final and damping is restored |
+| cal_err | digital out | high when a trial saw no oscillation twice |
+| trim[5:0] | digital out | the code in use |
+
+## Curves
+
+The curves are PNG files written by scripts/plots.py from the runs named above.
+
+AC response at the code that the calibration found, at each corner (extracted run):
+
+![AC response](images/ac_response.png)
+
+Calibration from power-up at tt, with the clamps and with a copy of the core without them (extracted and make hazard runs):
+
+![Calibration](images/calibration.png)
+
+Recovery at tt from integrator capacitors preloaded to opposite rails, with and without the clamps (make hazard run):
+
+![Recovery](images/recovery.png)
+
+Map of the oscillatory mode on the model (make hazard run). doc/hazard.rst explains it:
+
+![Map of the mode](images/hazard_map.png)
+
+The drawn core, made by `make picture` from the GDS of scripts/layout.py:
+
+![Drawn core](images/core_layout.png)
