@@ -34,8 +34,20 @@ def check_log(text):
             raise SimulationError(line.strip())
 
 
-def run(deck, folder, log_name):
-    """Run one deck in folder, keep its log, and return the log text."""
+def without_recovered_stepping(text):
+    """The log without its gmin stepping failures when source stepping then found the operating point."""
+    lowered = text.lower()
+    if "source stepping completed" not in lowered:
+        return text
+    return "\n".join(line for line in text.splitlines() if "gmin stepping failed" not in line.lower())
+
+
+def run(deck, folder, log_name, source_stepping=False):
+    """Run one deck in folder, keep its log, and return the log text.
+
+    With source_stepping, an operating point that gmin stepping missed and
+    source stepping found is accepted.
+    """
     log_path = os.path.join(folder, log_name)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
@@ -44,7 +56,7 @@ def run(deck, folder, log_name):
         text = log.read()
     if result.returncode != 0:
         raise SimulationError("ngspice exited with %d, see %s" % (result.returncode, log_path))
-    check_log(text)
+    check_log(without_recovered_stepping(text) if source_stepping else text)
     return text
 
 

@@ -26,6 +26,17 @@ def test_failed_runs_are_reported():
     simulate.check_log("Note: No compatibility mode selected!\nWarning: vector not saved\n")
 
 
+def test_stepping_failures_pass_only_when_source_stepping_recovers():
+    recovered = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n" \
+                "Note: Starting source stepping\nNote: Source stepping completed\n"
+    simulate.check_log(simulate.without_recovered_stepping(recovered))
+    with pytest.raises(simulate.SimulationError):
+        simulate.check_log(recovered)
+    unrecovered = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+    with pytest.raises(simulate.SimulationError):
+        simulate.check_log(simulate.without_recovered_stepping(unrecovered))
+
+
 def test_table_reads_and_rejects(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("time v(a)\n0 1\n1e-6 2\n2e-6 3\n")
