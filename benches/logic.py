@@ -24,17 +24,20 @@ C_FIXED_F = 9.9e-12
 C_LSB_F = 0.28e-12
 
 # Amplifier and clamp span of the model
-# Provisional ends, until the model bench fits them at each corner. GBW and
-# the low slew follow the design review's bias-tracking finding and the knee
-# its clamp finding. The high slew is an assumed upper end.
+# The model bench fitted GBW from 0.757 MHz (slow_cold) to 2.345 MHz
+# (fast_hot), slew from 0.360 V/us (slow_cold, rising) to 1.864 V/us
+# (fast_hot, rising), and knees from 0.289 V (slow_cold) to 0.301 V (tt), on
+# the extracted core (signoff sim of the model bench at each corner, commit
+# e2eaefb). The ends below lie a little beyond.
 SPAN = {
-    "low": {"GBW_HZ": 0.78e6, "SLEW_V_S": 0.15e6, "CLAMP_KNEE_V": 0.28},
-    "high": {"GBW_HZ": 2.0e6, "SLEW_V_S": 1.0e6, "CLAMP_KNEE_V": 0.32},
+    "low": {"GBW_HZ": 0.72e6, "SLEW_V_S": 0.34e6, "CLAMP_KNEE_V": 0.28},
+    "high": {"GBW_HZ": 2.45e6, "SLEW_V_S": 1.95e6, "CLAMP_KNEE_V": 0.31},
 }
 
-# Ends of the RC range, relative to nominal
-RC_LOW = 0.59
-RC_HIGH = 1.53
+# Ends of the RC range, relative to nominal: 1.529 at slow_cold and 0.590 at
+# fast_hot in the same runs
+RC_LOW = 0.58
+RC_HIGH = 1.55
 
 # Cases that fail and stay in, each with its reason. Their failed checks are
 # printed and counted as listed_misses, not as failures.

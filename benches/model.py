@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
 """Model parameters from block runs, and the undamped loop of the model against the transistors."""
 
-import glob
 import math
 import os
-import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model_decks  # noqa: E402
+import model_sim  # noqa: E402
 import simulate  # noqa: E402
 import waveform  # noqa: E402
 
 CORE = "cells/biquad_core.spice"
-MODEL_SOURCES = "model/*.sv"
 MODEL_BENCH = "benches/model_undamped_tb.sv"
 MODEL_TOP = "model_undamped_tb"
 
@@ -111,30 +109,6 @@ def oscillation(cycles, periods=PERIODS, share=SETTLED_SHARE):
     if span <= 0:
         raise waveform.MeasureError("crossings are not in time order")
     return periods / span, last
-
-
-def model_cycles(text):
-    """The 'cycle T A' lines of the model's testbench, which must end with 'done'."""
-    cycles = []
-    done = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "cycle":
-            if done or len(words) != 3:
-                raise waveform.MeasureError("bad cycle line: %s" % line.strip())
-            try:
-                cycles.append((float(words[1]), float(words[2])))
-            except ValueError:
-                raise waveform.MeasureError("bad cycle line: %s" % line.strip())
-        elif words[0] == "done":
-            done = True
-        elif "fatal" in line.lower() or "error" in line.lower():
-            raise waveform.MeasureError("model run: %s" % line.strip())
-    if not done:
-        raise waveform.MeasureError("the model run did not end with 'done'")
-    return cycles
 
 
 def reaches_clamps(amplitude, knees, decades):
@@ -337,35 +311,34 @@ def transistor_frequency(env, code, fit):
     return settled(cycles_of(columns["time"], columns["v2"], columns["v(vcm)"]), fit, "transistors", code)
 
 
-def model_frequency(env, code, fit):
-    folder = env["SIGNOFF_DIR"]
-    sources = sorted(glob.glob(MODEL_SOURCES))
-    if not sources:
-        raise simulate.SimulationError("no model sources %s" % MODEL_SOURCES)
-    if not os.path.exists(MODEL_BENCH):
-        raise simulate.SimulationError("no model testbench %s" % MODEL_BENCH)
+def model_parameters(fit, code):
     parameters = dict((name, fit[name]) for name, _, _ in FIGURES)
     parameters["C_SUM_F"] = c_sum(fit, code)
-    parameters.update(CODE=code, KICK_AT_S=model_decks.KICK_AT, STOP_S=STOP[code])
-    image = os.path.join(folder, "model%d.vvp" % code)
-    command = ["iverilog", "-g2012", "-s", MODEL_TOP, "-o", image]
-    for name in sorted(parameters):
-        value = parameters[name]
-        text = "%d" % value if isinstance(value, int) else "%.9g" % value
-        command.append("-P%s.%s=%s" % (MODEL_TOP, name, text))
-    command += sources + [MODEL_BENCH]
-    log_path = os.path.join(folder, "model%d.log" % code)
-    with open(log_path, "w") as log:
-        log.write(" ".join(command) + "\n")
-        compiled = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        if compiled.returncode != 0:
-            raise simulate.SimulationError("iverilog exited with %d, see %s" % (compiled.returncode, log_path))
-        result = subprocess.run(["vvp", "-n", image], cwd=folder, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, universal_newlines=True)
-        log.write(result.stdout)
-    if result.returncode != 0:
-        raise simulate.SimulationError("vvp exited with %d, see %s" % (result.returncode, log_path))
-    return settled(model_cycles(result.stdout), fit, "model", code)
+    return parameters
+
+
+def model_frequency(env, code, fit):
+    settings = dict(model_parameters(fit, code), CODE=code, KICK_AT_S=model_decks.KICK_AT, STOP_S=STOP[code])
+    try:
+        lines = model_sim.run(MODEL_TOP, os.path.basename(MODEL_BENCH), settings,
+                              os.path.join(env["SIGNOFF_DIR"], "model%d" % code))
+    except model_sim.ModelError as error:
+        raise simulate.SimulationError(str(error))
+    return settled(model_sim.cycles(lines), fit, "model", code)
+
+
+def write_parameters(folder, fit):
+    """The fitted parameters as NAME=VALUE lines, for the records that make hazard runs on the model.
+    The summing-node capacitance is taken between its two codes at the corner's centred code."""
+    import math
+    centred = min(range(64), key=lambda code: abs(
+        1 / (2 * math.pi * fit["R_OHM"] * (fit["C_FIXED_F"] + code * fit["C_LSB_F"])) - 10e3))
+    parameters = model_parameters(fit, 0)
+    parameters["C_SUM_F"] = c_sum(fit, 0) + (c_sum(fit, 63) - c_sum(fit, 0)) * centred / 63
+    with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
+        handle.write("# fitted by benches/model.py at %s\n" % os.environ.get("SIGNOFF_CORNER", "?"))
+        for name in sorted(parameters):
+            handle.write("%s=%.9g\n" % (name, parameters[name]))
 
 
 def settled(cycles, fit, side, code):
@@ -385,6 +358,7 @@ def main():
     env = simulate.signoff_environment()
     started = time.time()
     fit = block_fit(env)
+    write_parameters(env["SIGNOFF_DIR"], fit)
     for name, figure, scale in FIGURES:
         print("%s = %.6g" % (figure, fit[name] * scale))
     for code in CODES:
@@ -417,6 +391,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (simulate.SimulationError, waveform.MeasureError, FitError, OSError) as error:
+    except (simulate.SimulationError, waveform.MeasureError, FitError, model_sim.ModelError, OSError) as error:
         print("error: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -78,12 +78,27 @@ def ring_f0(rings):
 
 
 def cycles(lines):
-    """(time, amplitude) of each 'cycle' line of the undamped or hazard testbench."""
+    """(time, amplitude) of each 'cycle' line of the undamped or hazard testbench, which
+    must end with 'done'. A malformed cycle line or a fatal message is refused."""
     found = []
+    done = False
     for line in lines:
         fields = line.split()
-        if len(fields) == 3 and fields[0] == "cycle":
-            found.append((float(fields[1]), float(fields[2])))
+        if not fields:
+            continue
+        if fields[0] == "cycle":
+            if done or len(fields) != 3:
+                raise ModelError("bad cycle line: %s" % line.strip())
+            try:
+                found.append((float(fields[1]), float(fields[2])))
+            except ValueError:
+                raise ModelError("bad cycle line: %s" % line.strip())
+        elif fields[0] == "done":
+            done = True
+        elif "fatal" in line.lower() or "error" in line.lower():
+            raise ModelError("model run: %s" % line.strip())
+    if not done:
+        raise ModelError("the model's run did not end with 'done'")
     return found
 
 

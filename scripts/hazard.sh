@@ -51,9 +51,18 @@ for config in $(cat "$out/variants.txt"); do
     --out "$out/$name" | tee "$out/$name.txt"
 done
 
-# Transistors: the undamped loop at the found code, with and without the clamps
-signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot -j 3 -D undamped=found \
-  --out "$out/undamped_clamped" | tee "$out/undamped_clamped.txt" || true
+# Transistors: the undamped loop at the code each corner calibrated to (CI run
+# of commit b89e7c1), with and without the clamps
+for kind in clamped unclamped; do
+  core=$PWD/cells/biquad_core.spice
+  [ "$kind" = unclamped ] && core=$PWD/$out/variants/biquad_core_unclamped.spice
+  { cat signoff/biquad.toml | sed '/^\[\[fault\]\]/,$d'
+    printf '\n[[bench]]\nname = "undamped"\ncommand = "python3 scripts/hazard_undamped.py"\n'
+    printf 'cell = ["ota", "clamp", "bias", "trim_array", "comparator"]\nminutes = 30\n'; } > "$out/undamped_$kind.toml"
+  HAZARD_CORE=$core HAZARD_CODES=tt=21,slow_cold=1,fast_hot=60 \
+    signoff sim "$out/undamped_$kind.toml" undamped --corner tt,slow_cold,fast_hot -j 3 \
+    --out "$out/undamped_$kind" | tee "$out/undamped_$kind.txt"
+done
 
 # Transistors: a whole calibration at tt without the clamps
 mkdir -p "$out/calibration"

@@ -3,6 +3,7 @@ import math
 import pytest
 
 import model
+import model_sim
 import model_decks
 import waveform
 
@@ -63,7 +64,7 @@ def test_too_few_crossings_fail():
 
 def test_model_lines_are_read():
     text = "VCD info: none\ncycle 1.0e-4 0.25\ncycle 2.0e-4 0.26\ndone\nbench.sv:90: $finish called\n"
-    assert model.model_cycles(text) == [(1.0e-4, 0.25), (2.0e-4, 0.26)]
+    assert model_sim.cycles(text.splitlines()) == [(1.0e-4, 0.25), (2.0e-4, 0.26)]
 
 
 @pytest.mark.parametrize("text", [
@@ -73,8 +74,8 @@ def test_model_lines_are_read():
     "cycle 1.0e-4 0.25\nFATAL: a model parameter is out of its range\ndone\n",
 ])
 def test_bad_model_output_fails(text):
-    with pytest.raises(waveform.MeasureError):
-        model.model_cycles(text)
+    with pytest.raises(model_sim.ModelError):
+        model_sim.cycles(text.splitlines())
 
 
 def test_clamps_reached_on_the_lower_side():
