@@ -42,13 +42,16 @@ for kind in clamped unclamped; do
 done
 python3 scripts/hazard_record.py "$out/clamped.txt" "$out/unclamped.txt" > "$out/recovery.rst"
 
-# Transistors: the map's lock check at three bias scales, tt and slow_cold
-# A 10 mV preload (a fraction 1/60 of the way to the rails at 1.2 V) tells a
-# linear instability from the nonlinear mode.
+# Transistors: the map's lock check at three bias scales, tt and slow_cold, at
+# the code each calibrated to. A 10 mV preload (a fraction 1/60 of the way to
+# the rails at 1.2 V) tells a linear instability from the nonlinear mode.
 for config in $(cat "$out/variants.txt"); do
   name=$(basename "$config" .toml)
-  signoff sim "$config" hazard_lock --corner tt,slow_cold --samples 0 --at preload=1,0.0167 -j 4 \
-    --out "$out/$name" | tee "$out/$name.txt"
+  for pair in tt:21 slow_cold:1; do
+    corner=${pair%%:*}
+    signoff sim "$config" hazard_lock --corner "$corner" --samples 0 --at preload=1,0.0167 --at code=${pair#*:} \
+      -j 2 --out "$out/${name}_$corner" | tee "$out/${name}_$corner.txt"
+  done
 done
 
 # Transistors: the undamped loop at the code each corner calibrated to (CI run
@@ -64,17 +67,7 @@ for kind in clamped unclamped; do
     --out "$out/undamped_$kind" | tee "$out/undamped_$kind.txt"
 done
 
-# Transistors: a whole calibration at tt without the clamps
-mkdir -p "$out/calibration"
-sed -e "s#\"cells/biquad_core.spice\"#\"$PWD/$out/variants/biquad_core_unclamped.spice\"#" \
-    -e "s#sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))#sys.path.insert(0, os.path.join(os.getcwd(), \"benches\"))#" \
-    benches/calibration.py > "$out/calibration/calibration_unclamped.py"
-grep -q "biquad_core_unclamped.spice" "$out/calibration/calibration_unclamped.py"
-sed -e "s#^command = \"python3 benches/calibration.py\"#command = \"python3 $PWD/$out/calibration/calibration_unclamped.py\"#" \
-    signoff/biquad.toml > "$out/calibration/unclamped.toml"
-grep -q "calibration_unclamped.py" "$out/calibration/unclamped.toml"
-signoff sim "$out/calibration/unclamped.toml" calibration --corner tt -j 1 --out "$out/calibration/run" | tee "$out/calibration.txt"
-
 # Plots
 python3 scripts/plots.py hazard-map doc/images/hazard_map.png "$out/map.json"
+bash scripts/hazard_calibration.sh "$out"
 echo "hazard: results in $out"
