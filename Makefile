@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_CELLS := ota clamp bias
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
 
-.PHONY: setup rtl layout rules test check signoff sim flow hazard crossings picture clean
+.PHONY: setup rtl layout rules test check signoff sim flow hazard crossings picture datasheet clean
 
 setup:
 	bash scripts/setup.sh
@@ -71,3 +71,8 @@ crossings: rtl layout
 # Picture of the drawn core for the datasheet
 picture: layout
 	$(LAYOUT_PYTHON) scripts/layout_picture.py build/gds doc/images/core_layout.png
+
+# Datasheet and its curves from the runs that doc/datasheet.runs.json names
+datasheet:
+	$(PYTHON) scripts/datasheet.py --extracted build/signoff/biquad --core build/signoff/core \
+	  --schematic build/schematic --hazard build/hazard --runs doc/datasheet.runs.json

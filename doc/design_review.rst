@@ -78,7 +78,7 @@ Results come from the schematic unless a row names another run. Rows with a figu
    * - 11
      - The reviewers estimated 8 minutes a corner for the calibration transient and 10 to 15 minutes for a whole run on 8 cores.
      - note
-     - The clock stops when cal_done rises, and the transient uses SPICE's default tolerances.
+     - The clock stops when cal_done rises, and the transient uses a relative tolerance of 1e-3 with trapezoidal integration and KLU, which the extracted core needs to finish at every corner.
      - the CI run's own time
      - With the schematic a whole sign-off run took 24 minutes on 8 cores. With the extracted core the clean-clone CI run of 2026-12-24 took 46 minutes on 8 cores, most of it the three calibration transients run side by side, against about 30 minutes aimed for.
    * - 12
@@ -123,3 +123,27 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - Ten mismatch samples of the ac bench at both corners, and the three crossings.
      - ``signoff sim signoff/biquad.toml ac --samples 10`` at slow_cold and fast_hot, and ``make crossings``, recorded in the crossings note
      - Met. Every sample finds code 1 at slow_cold, where code 0 gives at least 10.28 kHz, and code 60 at fast_hot, where code 63 gives at most 9.74 kHz. The crossings need codes 12 to 60. The array was not widened.
+   * - 19
+     - A loop that cannot oscillate (S_Q held closed while the logic opens it) still rings for a few periods after each kick. The retried trial counted that ring as an oscillation, so the search ended at code 34 instead of 21 with cal_err low and cal_done high.
+     - serious
+     - A retried trial ignores crossings for 4096 clocks after its kick, long enough for a damped ring to die even at code 63, and once cal_err is set a miss ends the trial without another kick. A healthy loop never misses a crossing once started, so the normal sequence is unchanged.
+     - logic bench case no_oscillation_damped, and the damped-ring case of the logic's own testbench
+     - Fixed. The logic bench sets cal_err and restores damping in that case, and the unit testbench's damped-ring case fails on the old logic and passes on the new.
+   * - 20
+     - The logic bench judged the found code against 1/(2 pi R C), which leaves out the amplifiers' own frequency error. With GBW at 0.78 MHz and RC at 0.59 of nominal the model runs 1.9 % below that, so a correct code 59 read as two codes off.
+     - moderate
+     - The bench times the model's own undamped loop at the found code and its neighbours, and the found code must lie within the count's resolution (one clock in 200) of the nearest.
+     - the logic bench
+     - Fixed. logic.failures is 0 across the fitted span of the three corners.
+   * - 21
+     - In the model bench's transistor loop the switching comparator stopped the run with 'timestep too small' at slow_cold, whatever the integration settings.
+     - moderate
+     - The transistor loop runs with the comparator disabled; its input still loads v2. Where both ways finished, the frequency moved by less than 0.003 %.
+     - the model bench
+     - Handled, and said in the loop deck.
+   * - 22
+     - The plan holds the summing-node capacitance independent of the code. The model bench's fit finds 156 fF at code 0 and 427 fF at code 63 at tt, because each selected series switch adds its channel to the summing node.
+     - minor
+     - The model takes the capacitance of the code it runs at. The lead cancels the excess phase at both ends, as ac.q at codes 0 and 63 shows.
+     - ac.q_code0 and ac.q_code63, stability.pm_deg at both codes
+     - Covered. Q is 5.05 at code 0 and 5.01 at code 63 at tt (schematic run of 2026-12-24), and every phase margin is met.

@@ -73,6 +73,14 @@ def model_spread(records, row):
     return spread(pairs)
 
 
+def named(spec, pairs):
+    """The values at the corners that the row names; a row with samples is judged at tt."""
+    corners = spec.get("corners") or (["tt"] if spec.get("samples") else None)
+    if not corners:
+        return pairs
+    return [(where, value) for where, value in pairs if where.split()[0] in corners]
+
+
 def table(specs, sources, records):
     lines = ["| row | limit | model | schematic | extracted |", "|---|---|---|---|---|"]
     for spec in specs:
@@ -80,8 +88,8 @@ def table(specs, sources, records):
         label = name.replace("_", " ")
         if spec.get("stretch"):
             label += " (stretch)"
-        extracted = spread(sources["extracted"].get(name, []))
-        schematic = spread(sources["schematic"].get(name, [])) if sources["schematic"] is not None else None
+        extracted = spread(named(spec, sources["extracted"].get(name, [])))
+        schematic = spread(named(spec, sources["schematic"].get(name, []))) if sources["schematic"] is not None else None
         if name.startswith(("logic", "flow", "model")):
             schematic = "n/a"
         lines.append("| %s | %s | %s | %s | %s |" % (
@@ -101,7 +109,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--extracted", required=True, help="signoff run folder of the filter, build/signoff/biquad")
     parser.add_argument("--core", required=True, help="signoff run folder of the core, build/signoff/core")
-    parser.add_argument("--schematic", required=True, help="signoff sim --schematic folder of the filter")
+    parser.add_argument("--schematic", required=True, nargs="+",
+                        help="signoff sim --schematic folders of the filter; a later folder's rows replace an earlier one's at the corners it ran")
     parser.add_argument("--hazard", required=True, help="make hazard's folder, build/hazard")
     parser.add_argument("--runs", required=True, help="JSON file naming each run: extracted, schematic, hazard")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
@@ -118,7 +127,13 @@ def main():
         core_specs = tomllib.load(handle)["spec"]
     with open(os.path.join(args.hazard, "records.json")) as handle:
         records = json.load(handle)
-    sources = {"extracted": read_values(args.extracted), "schematic": read_values(args.schematic)}
+    schematic = {}
+    for folder in args.schematic:
+        for row, pairs in read_values(folder).items():
+            kept = [(where, value) for where, value in schematic.get(row, [])
+                    if where.split()[0] not in {place.split()[0] for place, _ in pairs}]
+            schematic[row] = kept + pairs
+    sources = {"extracted": read_values(args.extracted), "schematic": schematic}
     core = read_values(args.core)
 
     images = os.path.join(args.out, "images")

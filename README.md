@@ -62,6 +62,12 @@ The stretch row of 9 uA is met. The open items, each with its reason, are in sig
 | cal_err | digital out | high when a trial saw no oscillation twice |
 | trim[5:0] | digital out | the code in use |
 
+## Model and logic bench
+
+The real-number model (model/*.sv, one SystemVerilog module a block) lets the calibration logic run against the filter in Icarus, and makes the records that would take hours on transistors. Its amplifiers slew, run out of output current and saturate, its clamps have an exponential knee on each side, and its comparator has hysteresis and delay. doc/model.rst gives its equations. The model bench (`model`, benches/model.py) fits every parameter at the corner it runs from block simulations of the extracted cells, then runs the undamped loop at codes 0 and 63 on the model and on the transistors, and prints the difference of the two frequencies as model.fosc_error_pct.
+
+The logic bench (`logic`, benches/logic.py) runs two Icarus testbenches. The reset test (benches/logic_reset_tb.sv) resets the logic from power-up and in every state of its sequence, with and without the clock, and counts outputs left unknown (logic.unknown_outputs). The self-checking bench (benches/logic_tb.sv) runs the logic around the model across the span of RC, GBW, slew and clamp knee that the model bench fitted at the three corners, with some margin. It checks the found code against the model's own undamped frequencies at that code and its neighbours, a loop that never oscillates, reset during the search with and without the clock, and a second calibration after a reset, and prints logic.failures. One case fails and stays in as a listed miss, printed as listed_misses and not counted in logic.failures: with only R_neg held off and S_Q open, the model's loop is marginal and rings at about 5 mV, which the comparator still resolves, so the logic times that ring, finds the right code and does not set cal_err. The same case with S_Q held on (a loop that cannot ring on) sets cal_err.
+
 ## Calibration logic in the OpenROAD flow
 
 The calibration logic goes through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2), from rtl/biquad_cal.sv to the routed design with its fill cells, on two cores and with a fixed seed. The flow's configuration and constraints are in flow/. After the flow, benches/flow.py checks the final layout's design rules with the detailed router's own checker, and times it in OpenROAD with one corner loaded at a time: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, with the parasitics that the flow extracted. Early and late derates of 5 % are part of the SDC, so the flow repairs against them too.
@@ -92,14 +98,15 @@ Detailed routing left no violations (route_violations = 0), by the router's last
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota, clamp, bias, trim_array, comparator, biquad_core (the analog top) and biquad (the IP with its logic) |
 | rtl/biquad_cal.sv | calibration logic, synthesisable SystemVerilog |
+| model/ | the real-number model, one module a block, with biquad_model at the top |
 | benches/ | ngspice decks and the command benches with their measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | flow/ | the calibration logic's OpenROAD flow: configuration, SDC, tracks, routing layers, the step after the clock tree, the timing and rule-check scripts |
 | scripts/layout.py | the drawn core: one klayout.db script that draws ota, clamp and bias with the kit's PCells |
 | scripts/rules.py | our own check of latch-up rule LU.b and of the wide-metal spacing rules on a drawn GDS |
-| scripts/ | also the set-up, the hazard record, the crossing runs and the core picture |
+| scripts/ | also the set-up, the hazard runs and the map of the mode, the datasheet and its plots, the crossing runs and the core picture |
 | tests/ | tests of the measurement code and of the rule check, planted faults, and the logic's own Icarus testbench |
-| doc/ | design review table, failure log, hazard record, crossings note, picture of the drawn core |
+| doc/ | datasheet (generated from doc/datasheet.in.md), model description, hazard record, design review table, failure log, crossings note, images |
 
 ## Build and test
 
@@ -110,7 +117,7 @@ make setup
 make test
 ```
 
-`make setup` installs the Python test runner, KLayout's Python module where that Python lacks it, and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `.ci/run` runs the same two steps.
+`make setup` installs the Python test runner and plotting package, KLayout's Python module where that Python lacks it, and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `.ci/run` runs the same two steps.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is where the filter is today.
 
@@ -120,4 +127,5 @@ Other targets:
 - `make picture` draws doc/images/core_layout.png from the GDS.
 - `make flow` places and routes the calibration logic into build/flow and prints its figures. The same bench runs in `make test` under signoff.
 - `make sim` runs the calibrated filter at the typical corner, from power-up with its logic, and prints its figures.
-- `make hazard` runs the recovery case at tt with and without the clamps and writes doc/hazard.rst. It is a record, not a gate.
+- `make hazard` fits the model at the three corners, runs its whole calibrations and its map of the oscillatory mode, and runs the transistor checks of the map, recovery and a whole calibration without the clamps. Its results go to build/hazard and are recorded in doc/hazard.rst. It is a record, not a gate, and takes about an hour on 8 cores.
+- `make datasheet` writes doc/datasheet.md and its curves from the runs that doc/datasheet.runs.json names.
