@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_CELLS := ota clamp bias
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
 
-.PHONY: setup rtl layout rules test check signoff sim flow hazard crossings picture datasheet clean
+.PHONY: setup rtl layout rules knee test check signoff sim flow hazard crossings picture datasheet clean
 
 setup:
 	bash scripts/setup.sh
@@ -36,8 +36,12 @@ $(GDS) &: scripts/layout.py
 rules: layout
 	$(LAYOUT_PYTHON) scripts/rules.py $(GDS)
 
-# Project's own tests: measurement code, the logic in Icarus, our rule check
-check: rtl build/rtl/biquad_cal_tb.vvp rules
+# Our own check of the clamp knees on the schematic bias and clamp
+knee:
+	$(PYTHON) scripts/knee.py
+
+# Project's own tests: measurement code, the logic in Icarus, our rule check, the clamp knees
+check: rtl build/rtl/biquad_cal_tb.vvp rules knee
 	vvp -n build/rtl/biquad_cal_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
