@@ -35,8 +35,9 @@ def main():
     columns = simulate.read_table(os.path.join(folder, "undamped.txt"))
     cycles = model.cycles_of(columns["time"], columns["v2"], columns["v(vcm)"])
     early = None
+    # A crossing of the kick's own step is not a period of the loop
     for (start, _), (end, amplitude) in zip(cycles, cycles[1:]):
-        if 0.03 <= amplitude <= 0.1:
+        if start >= model_decks.KICK_AT + 50e-6 and 0.03 <= amplitude <= 0.1:
             early = (1 / (end - start), amplitude)
             break
     if early is None:

@@ -10,6 +10,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import model_sim  # noqa: E402
 
+KICK_AT_S = 20e-6
+
 
 def calibrate(job):
     corner, clamped, parameters, folder = job
@@ -38,11 +40,12 @@ def calibrate(job):
 
 
 def early_and_late(found):
-    """Frequency while the oscillation is still small (the first whole period whose amplitude
-    lies between 30 and 100 mV) and once it has grown (the last five periods)."""
+    """Frequency while the oscillation is still small (the first whole period, starting 50 us or
+    more after the kick, whose amplitude lies between 30 and 100 mV) and once it has grown (the
+    last five periods)."""
     early = None
     for (start, _), (end, amplitude) in zip(found, found[1:]):
-        if 0.03 <= amplitude <= 0.1:
+        if start >= KICK_AT_S + 50e-6 and 0.03 <= amplitude <= 0.1:
             early = (1 / (end - start), amplitude)
             break
     late = (model_sim.settled_frequency(found), found[-1][1])
@@ -51,7 +54,7 @@ def early_and_late(found):
 
 def undamped(job):
     corner, clamped, parameters, code, folder = job
-    settings = dict(parameters, CLAMPED=clamped, CODE=code, KICK_AT_S=20e-6, STOP_S=4e-3)
+    settings = dict(parameters, CLAMPED=clamped, CODE=code, KICK_AT_S=KICK_AT_S, STOP_S=4e-3)
     found = model_sim.cycles(model_sim.run("model_undamped_tb", "model_undamped_tb.sv", settings, folder))
     early, late = early_and_late(found)
     return {"corner": corner, "clamped": clamped, "code": code,
