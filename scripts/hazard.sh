@@ -21,8 +21,10 @@ done
 # Model: whole calibrations with the logic, the undamped loop, and the map
 python3 scripts/model_records.py --parameters "${parameters[@]}" --out "$out/records" \
   --result "$out/records.json" --workers "$workers" | tee "$out/records.txt"
+# The map runs beside the transistor runs below
 python3 scripts/hazard_map.py --parameters "${parameters[@]}" --out "$out/map" \
-  --result "$out/map.json" --workers "$workers" | tee "$out/map.txt"
+  --result "$out/map.json" --workers "$workers" > "$out/map.txt" 2>&1 &
+map=$!
 
 # Transistors: recovery at tt with and without the clamps, in copies of the
 # bench that also write the output's waveform for the datasheet
@@ -68,6 +70,8 @@ for kind in clamped unclamped; do
 done
 
 # Plots
+wait $map || { echo "hazard: the map failed, see $out/map.txt" >&2; exit 1; }
+cat "$out/map.txt"
 python3 scripts/plots.py hazard-map doc/images/hazard_map.png "$out/map.json"
 bash scripts/hazard_calibration.sh "$out"
 echo "hazard: results in $out"

@@ -27,9 +27,9 @@ TRIGGERS = {
     "opposite_rails": {"PRELOAD1_V": 0.6, "PRELOAD2_V": -0.6},
     "burst": {"BURST_V": 0.3, "BURST_CYCLES": 20},
 }
-BIAS_SCALES = [1.0, 0.7, 0.5, 0.35, 0.25, 0.18, 0.14, 0.12, 0.1, 0.08, 0.06]
-SLEW_V_US = [0.5, 0.2, 0.1, 0.05, 0.02, 0.01, 0.005, 0.002]
-RANGE_V = [0.55, 0.45, 0.35, 0.25, 0.15]
+BIAS_SCALES = [1.0, 0.5, 0.3, 0.2, 0.15, 0.12, 0.1, 0.08]
+SLEW_V_US = [1.0, 0.3, 0.1, 0.03, 0.01, 0.003]
+RANGE_V = [0.55, 0.4, 0.25, 0.15]
 
 
 def ideal_code(parameters):
