@@ -76,9 +76,8 @@ def record(clamped, unclamped, day, source="the schematic"):
         lines += [
             "",
             "Note that at this operating point the mode was not triggered without the clamps either,",
-            "so this record does not yet show what the clamps prevent. The map of where the mode lives",
-            "in this circuit, and of how far the design sits from it, comes with the behavioural model,",
-            "which is not built yet.",
+            "so this record does not show what the clamps prevent. The map of the mode shows where",
+            "the filter would lock and how far the design sits from it.",
         ]
     return "\n".join(lines) + "\n"
 
