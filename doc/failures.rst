@@ -135,3 +135,23 @@ The first run of the calibration logic through the OpenROAD flow gave 758 cells 
 Root clock buffer over the fanout limit
 ---------------------------------------
 With CTS_BUF_DISTANCE at 100 um, the root clock buffer drove all 16 leaf buffers, twice the Liberty fanout limit of 8, because the tree got no buffers at its inner levels. At 50 um a level of four buffers sits between the root and the leaves, and no clock buffer drives more than five pins.
+
+A damped ring passed for an oscillation
+---------------------------------------
+In the logic bench, with the model's S_Q held closed while the logic opened it, the loop could not oscillate, yet every retried trial ended with a count: the retry kick rang the damped loop for a few periods and the trial timed that ring. The search ended at code 34 with cal_err low. A retried trial now ignores crossings for 4096 clocks after its kick, and once cal_err is set a miss ends the trial without another kick. The same case now ends with cal_err high and damping restored, and the logic's own testbench has a damped-ring case that fails on the old logic.
+
+Logic bench judged codes against 1/(2 pi R C)
+---------------------------------------------
+The first logic bench accepted the code whose 1/(2 pi R C) lay nearest 10 kHz, or a neighbour. With GBW at 0.78 MHz and RC at 0.59 of nominal the model's loop runs 1.9 % below that, and the logic's correct code 59 read as two codes off. The bench now times the model's own undamped loop at the found code and its neighbours.
+
+Model bench's transistor loop with the comparator switching
+-----------------------------------------------------------
+With the comparator enabled, the transistors' undamped loop stopped with 'timestep too small' at a node of the bias cell's start-up segment as the comparator's output rose, and no integration setting tried finished both codes at slow_cold. The loop runs with the comparator disabled, which moved the frequency by less than 0.003 % where both ways finished.
+
+Calibration without the clamps stopped
+--------------------------------------
+The whole calibration at tt on the extracted core with the clamps removed (make hazard) stopped with 'timestep too small' on the product deck's trapezoidal integration with KLU (0.70 ms), and with rshunt=1e12 added (1.20 ms). Gear integration with rshunt=1e12 and without KLU ran the whole 7 ms in about 50 minutes on one thread, so scripts/hazard_calibration.sh sets those options in its copy of the deck.
+
+Calibration deck on the schematic
+---------------------------------
+The calibration deck's trapezoidal integration with KLU, which the extracted core needs, stopped with 'timestep too small' on the schematic netlist at slow_cold (2.30 ms) and fast_hot (0.34 ms), in a schematic run for the datasheet. With gear integration the schematic ran at slow_cold, and stopped again at fast_hot (0.92 ms). The sign-off runs the extracted core, where the deck finishes at every corner; the datasheet says which schematic figures are missing.
