@@ -44,6 +44,7 @@ for kind in clamped unclamped; do
 done
 python3 scripts/hazard_record.py "$out/clamped.txt" "$out/unclamped.txt" > "$out/recovery.rst"
 
+# A transistor run that fails is recorded in failed.txt, and the others go on
 # Transistors: the map's lock check at three bias scales, tt and slow_cold, at
 # the code each calibrated to. A 10 mV preload (a fraction 1/60 of the way to
 # the rails at 1.2 V) tells a linear instability from the nonlinear mode.
@@ -52,7 +53,8 @@ for config in $(cat "$out/variants.txt"); do
   for pair in tt:21 slow_cold:1; do
     corner=${pair%%:*}
     signoff sim "$config" hazard_lock --corner "$corner" --samples 0 --at preload=1,0.0167 --at code=${pair#*:} \
-      -j 2 --out "$out/${name}_$corner" | tee "$out/${name}_$corner.txt"
+      -j 2 --out "$out/${name}_$corner" | tee "$out/${name}_$corner.txt" ||
+      echo "hazard: a run of $name at $corner failed, see $out/${name}_$corner.txt" | tee -a "$out/failed.txt"
   done
 done
 
@@ -66,7 +68,8 @@ for kind in clamped unclamped; do
     printf 'cell = ["ota", "clamp", "bias", "trim_array", "comparator"]\nminutes = 30\n'; } > "$out/undamped_$kind.toml"
   HAZARD_CORE=$core HAZARD_CODES=tt=21,slow_cold=1,fast_hot=60 \
     signoff sim "$out/undamped_$kind.toml" undamped --corner tt,slow_cold,fast_hot -j 3 \
-    --out "$out/undamped_$kind" | tee "$out/undamped_$kind.txt"
+    --out "$out/undamped_$kind" | tee "$out/undamped_$kind.txt" ||
+    echo "hazard: a run of the undamped loop $kind failed, see $out/undamped_$kind.txt" | tee -a "$out/failed.txt"
 done
 
 # Plots
