@@ -37,7 +37,7 @@ def legend_marks(axis):
                plt.Line2D([], [], linestyle="", marker="s", markerfacecolor="none", color="tab:red",
                           label="locked, small preload grows too"),
                plt.Line2D([], [], linestyle="", marker="x", color="black", label="held off rest")]
-    axis.legend(handles=handles, fontsize=7, loc="center left")
+    axis.legend(handles=handles, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
 
 
 def save(figure, path):
