@@ -56,9 +56,57 @@ Parameters
 ----------
 
 The model bench (benches/model.py) fits every parameter from block simulations at the corner it
-runs, and prints them with the undamped frequency of the model and of the transistors at codes 0
-and 63. Its figure ``model.fosc_error_pct`` is the row of the specification that holds the two
-within 3 %. The fitted values of each corner are in doc/hazard.rst with the run that made them.
+runs, on the extracted amplifiers, clamps and bias, and writes them to model_parameters.txt in its
+run folder, where ``make hazard`` takes them. It then times the undamped loop at codes 0 and 63 on
+the model and on the transistors; their difference, ``model.fosc_error_pct``, is the row of the
+specification that holds the two within 3 %. The fitted values of ``make hazard`` of 2026-12-24
+(commit 6e3ce1f) are:
+
+====================================  ==========  ==========  ==========
+parameter                             tt          slow_cold   fast_hot
+====================================  ==========  ==========  ==========
+R (Mohm)                              1.000       1.391       0.655
+C_FIXED (pF), C_LSB (fF)              9.90, 280   10.89, 308  8.91, 252
+summing node, at the centred code     247 fF      160 fF      438 fF
+GBW (MHz)                             1.334       0.757       2.345
+A0 (dB)                               78.2        78.9        74.9
+slew rise, fall (V/us)                0.82, 0.82  0.36, 0.51  1.86, 1.48
+sink current (uA)                     2.24        1.23        4.38
+source current (uA)                   194         155         236
+clamp knee, positive, negative (V)    0.301       0.289       0.300
+                                      0.297       0.289       0.292
+clamp slope (mV a decade)             75.6        65.7        87.5
+comparator hysteresis (mV)            7.15        6.40        7.44
+comparator delay (us)                 0.229       0.305       0.173
+====================================  ==========  ==========  ==========
+
+The undamped frequencies (kHz) and the row's figure:
+
+=========  ===================  ===================  ===============
+corner     code 0, model / tr.  code 63, model / tr. error (%)
+=========  ===================  ===================  ===============
+tt         15.821 / 15.701      5.737 / 5.719        +0.77, +0.31
+slow_cold  10.320 / 10.248      3.749 / 3.738        +0.70, +0.29
+fast_hot   26.825 / 26.598      9.720 / 9.686        +0.85, +0.35
+=========  ===================  ===================  ===============
+
+The transistors' loop runs with the comparator disabled, because its switching stopped the run at
+slow_cold (see the failure log). The model's clamp extends the slope between 100 nA and 1 uA down
+to rest, where the real clamp passes less, so the model settles about 4 % lower on its clamps
+(0.251 V against 0.262 V at tt).
+
+Long records
+------------
+
+``make hazard`` also runs whole calibrations from power-up on the model with the logic
+(benches/model_calibration_tb.sv), at each corner, with and without clamps, and rings the damped
+filter afterwards to read its f0 and Q. The model finds the transistors' codes at every corner
+(21, 1 and 60) and settles within 10 mV of rest 2.95 to 3.10 ms after power-up. Its damped f0 and Q
+read 10.12 kHz and 5.28 at tt, 9.97 kHz and 5.23 at slow_cold, and 10.42 kHz and 5.65 at fast_hot,
+against 9.995 kHz and 5.03, 10.065 kHz and 5.27, and 10.041 kHz and 4.99 on transistors (sign-off
+run of commit b89e7c1). The damped filter depends on the amplifiers' excess phase near 10 kHz, which
+a single pole with a current-limited output carries only roughly, most at fast_hot. The records
+without clamps are in doc/hazard.rst.
 
 Testbenches
 -----------
