@@ -106,7 +106,7 @@ read 10.12 kHz and 5.28 at tt, 9.97 kHz and 5.23 at slow_cold, and 10.42 kHz and
 against 9.995 kHz and 5.03, 10.065 kHz and 5.27, and 10.041 kHz and 4.99 on transistors (sign-off
 run of commit b89e7c1). The damped filter depends on the amplifiers' excess phase near 10 kHz, which
 a single pole with a current-limited output carries only roughly, most at fast_hot. The records
-without clamps are in doc/hazard.rst.
+without clamps are in the hazard record, section What the clamps buy the calibration.
 
 Testbenches
 -----------

@@ -72,7 +72,7 @@ Recovery at tt from integrator capacitors preloaded to opposite rails, with and 
 
 ![Recovery](images/recovery.png)
 
-Map of the oscillatory mode on the model (make hazard run). doc/hazard.rst explains it:
+Map of the oscillatory mode on the model (make hazard run), which the hazard record (Oscillatory mode and the clamps, section Where the mode lives) explains:
 
 ![Map of the mode](images/hazard_map.png)
 
