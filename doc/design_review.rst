@@ -147,3 +147,27 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - The model takes the capacitance of the code it runs at. The lead cancels the excess phase at both ends, as ac.q at codes 0 and 63 shows.
      - ac.q_code0 and ac.q_code63, stability.pm_deg at both codes
      - Covered. Q is 5.05 at code 0 and 5.01 at code 63 at tt (schematic run of 2026-12-24), and every phase margin is met.
+   * - 23
+     - The plan relies on the clamps to keep the loop out of the nonlinear mode, but did not say where the mode lives in this circuit or how far the design sits from it.
+     - moderate
+     - A map on the model over the amplifiers' bias scale at each corner and over slew rate against output range at tt, clamped and unclamped, with three triggers, checked on transistors at tt and slow_cold at three bias scales.
+     - ``make hazard`` of 2026-12-24, in the hazard record (Oscillatory mode and the clamps)
+     - No point locked in the nonlinear mode, down to a bias scale of 0.08 and a slew rate of 0.003 V/us. The filter loses linear stability below a bias scale of 0.12 at tt and 0.15 at slow_cold on the model, and between 1/4 and 1 at slow_cold on transistors, so the margin at slow_cold is below 4.
+   * - 24
+     - Without the clamps the undamped loop grows into the rails and runs slow, so the search would pick too low a code.
+     - note
+     - The clamps hold the trial's oscillation near 0.25 V, where its frequency moves by 0.1 % at most.
+     - ``make hazard`` of 2026-12-24: the undamped loop early and late, and whole calibrations without the clamps
+     - Without the clamps the loop runs 5.3 to 6.4 % slow once grown, and f0 after trim is 1.8 % high at tt on transistors and 3.9 % high (10.36 kHz, outside the specification) at slow_cold on the model. With them it moves by 0.07 to 0.12 %.
+   * - 25
+     - The planted fault of a clamp replica tied to vdd turns both NMOS clamps fully on. The filter then has no resonance between 3 and 30 kHz, so the ac, noise and recovery benches refuse to measure, and signoff counts a refusal as no catch.
+     - note
+     - Our own check of the clamp knees on the schematic bias and clamp (make knee, in make check) is the fault's command. The row it should fail stays open in the pending list.
+     - the fault clamp_replica_vdd, and a probe configuration run of 2026-12-24 that tried spec:q
+     - The knee check catches the fault (knees of 0.5 mV against 0.28 to 0.32 V), and the model bench on the fault's copy fits knees of 2 mV against 0.30 V.
+   * - 26
+     - The calibration deck's trapezoidal integration with KLU, which the extracted core needs, stopped with 'timestep too small' on the schematic netlist at slow_cold and fast_hot.
+     - minor
+     - None in the deck, because the sign-off runs the extracted core, where it finishes at every corner. The datasheet's schematic figures at those corners come from copies of the deck on gear (slow_cold) and on trapezoidal integration with rshunt and without KLU (fast_hot).
+     - the schematic runs named in the datasheet
+     - Recorded in the failure log.
