@@ -40,11 +40,44 @@ def read_values(folder):
     return values
 
 
+def read_log(path, specs):
+    """Rows from the 'BENCH CORNER: name=value, ...' lines that signoff sim prints, for a run
+    whose values.csv is empty because another of its corners failed."""
+    figures = {}
+    for spec in specs:
+        bench, _, name = spec["figure"].partition(".")
+        figures.setdefault((bench, name), []).append(spec)
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            head, sep, body = line.strip().partition(": ")
+            words = head.split()
+            if not sep or len(words) < 2 or "=" not in body:
+                continue
+            bench, where = words[0], " ".join(words[1:])
+            for item in body.split(", "):
+                name, _, value = item.partition("=")
+                for spec in figures.get((bench, name), []):
+                    # A mismatch run prints its least and greatest value as a..b(sigma s)
+                    if ".." in value:
+                        ends = value.split("(")[0].split("..")
+                        pairs = [(where + " range", end) for end in ends]
+                    else:
+                        pairs = [(where, value)]
+                    for place, number in pairs:
+                        try:
+                            values.setdefault(spec["name"], []).append((place, float(number)))
+                        except ValueError:
+                            continue
+    return values
+
+
 def spread(pairs):
     """Least, typical (tt, or the mean of the tt samples) and greatest value."""
     if not pairs:
         return None
-    typical = [value for where, value in pairs if where == "tt" or where.startswith("tt ")]
+    typical = [value for where, value in pairs
+               if where.split()[0] == "tt" and not where.endswith(" range")]
     return (min(value for _, value in pairs), statistics.mean(typical) if typical else None,
             max(value for _, value in pairs))
 
@@ -74,11 +107,16 @@ def model_spread(records, row):
 
 
 def named(spec, pairs):
-    """The values at the corners that the row names; a row with samples is judged at tt."""
-    corners = spec.get("corners") or (["tt"] if spec.get("samples") else None)
-    if not corners:
-        return pairs
-    return [(where, value) for where, value in pairs if where.split()[0] in corners]
+    """The values at the corners that the row names. A row with samples takes the mismatch
+    samples at tt, and a row without takes none of them."""
+    def sampled(where):
+        return "sample" in where or "mismatch" in where
+    if spec.get("samples"):
+        return [(where, value) for where, value in pairs if where.split()[0] == "tt" and sampled(where)]
+    kept = [(where, value) for where, value in pairs if not sampled(where)]
+    if spec.get("corners"):
+        kept = [(where, value) for where, value in kept if where.split()[0] in spec["corners"]]
+    return kept
 
 
 def table(specs, sources, records):
@@ -110,7 +148,8 @@ def main():
     parser.add_argument("--extracted", required=True, help="signoff run folder of the filter, build/signoff/biquad")
     parser.add_argument("--core", required=True, help="signoff run folder of the core, build/signoff/core")
     parser.add_argument("--schematic", required=True, nargs="+",
-                        help="signoff sim --schematic folders of the filter; a later folder's rows replace an earlier one's at the corners it ran")
+                        help="signoff sim --schematic folders of the filter, or the printed output of one; "
+                             "a later one's rows replace an earlier one's at the corners it ran")
     parser.add_argument("--hazard", required=True, help="make hazard's folder, build/hazard")
     parser.add_argument("--runs", required=True, help="JSON file naming each run: extracted, schematic, hazard")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
@@ -129,7 +168,8 @@ def main():
         records = json.load(handle)
     schematic = {}
     for folder in args.schematic:
-        for row, pairs in read_values(folder).items():
+        found = read_log(folder, filter_specs) if os.path.isfile(folder) else read_values(folder)
+        for row, pairs in found.items():
             kept = [(where, value) for where, value in schematic.get(row, [])
                     if where.split()[0] not in {place.split()[0] for place, _ in pairs}]
             schematic[row] = kept + pairs

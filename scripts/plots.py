@@ -8,6 +8,7 @@ import os
 import sys
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -66,6 +67,9 @@ def ac_response(items, out):
         axis.semilogx([f / 1e3 for f in table["frequency"]], gain, label=corner,
                       color=CORNER_COLOURS.get(corner))
     axis.set_xlabel("frequency (kHz)")
+    axis.set_xticks([3, 5, 7, 10, 15, 20, 30])
+    axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_ylabel("vout / vin (dB)")
     axis.set_ylim(-25, 3)
     axis.grid(True, which="both", alpha=0.3)
@@ -98,7 +102,8 @@ def recovery(items, out):
     for label, path in pairs(items):
         table = simulate.read_table(path)
         axis.plot([t * 1e3 for t in table["time"]], table["vdev"], linewidth=0.8, label=label)
-    axis.set_xlabel("time (ms)")
+    axis.set_xlim(0, 1.5)
+    axis.set_xlabel("time from the preload (ms)")
     axis.set_ylabel("vout - rest (V)")
     axis.grid(True, alpha=0.3)
     axis.legend()
