@@ -1,10 +1,6 @@
 `timescale 1ns/1ps
 
-// Power-up calibration of the model with the calibration logic: the clock
-// runs from the start, rst_n rises at 50 us, and the clock stops once cal_done
-// rises, as in the transistor bench. After the output has settled, a short
-// input pulse rings the damped filter, and the ring's frequency and decay give
-// its f0 and Q at the found code.
+// Power-up calibration of the model with the logic, then a ring of the damped filter
 module model_calibration_tb;
 
     parameter real STEP_S             = 10e-9;

@@ -1,8 +1,6 @@
 `timescale 1ns/1ps
 
-// The damped filter of the model, at rest or preloaded, with an optional
-// burst at its input. Prints each rising crossing of v2 through vcm with the
-// cycle's peak deviation, so that a caller can tell decay from lock.
+// Damped filter of the model after a preload or an input burst
 module model_hazard_tb;
 
     parameter real STEP_S             = 10e-9;

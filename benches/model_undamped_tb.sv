@@ -1,9 +1,6 @@
 `timescale 1ns/1ps
 
-// Undamped loop of the model at a fixed code: damping open, input off, R_neg
-// closed and one falling kick, as in the power-up trials. Prints each rising
-// crossing of v2 through vcm with the cycle's peak deviation. PRELOAD_V starts
-// the second capacitor charged, so the loop reaches its clamps sooner.
+// Undamped loop of the model at a fixed code, kicked once as in a trial
 module model_undamped_tb;
 
     parameter real STEP_S             = 10e-9;
@@ -69,11 +66,12 @@ module model_undamped_tb;
         trim = CODE[5:0];
         kick = 1'b1;
         vin = VCM;
+        // A charged second capacitor brings the loop to its clamps sooner
         #0.001 dut.integrator2.out = VCM + PRELOAD_V;
         #(KICK_AT_S * 1e9 - 0.001) kick = 1'b0;
     end
 
-    // Rising crossings of v2 through vcm
+    // Rising crossings of v2 through vcm, each with the cycle's peak deviation
     real last, peak, t_now;
     initial begin
         last = 0.0;

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.md from recorded runs, and its curves with scripts/plots.py.
-
-Every table cell comes from a run named on the command line: the filter and
-the core from a whole signoff run (extracted core), the schematic from a
-signoff sim run with --schematic, and the model from make hazard's records.
-"""
+"""Writes doc/datasheet.md and its curves from the recorded runs named on the command line."""
 
 import argparse
 import csv

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Map of the oscillatory mode on the real-number model.
-
-Each point runs the damped filter of the model for 8 ms after a trigger and
-reads the cycle amplitude of v2. A point is locked when the amplitude at the
-end is more than 20 mV and no longer falls. At a locked point a 10 mV preload
-is run as well: if that also fails to decay, the linear poles have left the
-left half-plane and the point is marked unstable instead.
-"""
+"""Map of the oscillatory mode on the real-number model."""
 
 import argparse
 import concurrent.futures
@@ -69,6 +62,8 @@ def judge(cycles, final):
     return "decays", end
 
 
+# A point is locked when v2 ends above 20 mV and no longer falls. A 10 mV
+# preload that does not decay either marks the lock as a linear instability.
 def point(job):
     folder, settings, label = job
     cycles, final = simulate(folder, settings)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tables for doc/hazard.rst from make hazard's folder (build/hazard)."""
+"""Tables for the hazard record from make hazard's folder (build/hazard)."""
 
 import glob
 import json

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""The transistors' undamped loop at the calibrated code, read early while small and late once grown.
-
-A bench variant for make hazard: its configuration copy runs it as a command
-bench, with HAZARD_CORE naming the core netlist (with or without its clamps)
-and HAZARD_CODES the code of each corner (tt=21,slow_cold=1,fast_hot=60).
-"""
+"""The transistors' undamped loop at the calibrated code, read early while small and late once grown."""
 
 import os
 import sys
@@ -18,6 +13,8 @@ import waveform  # noqa: E402
 STOP = 4.5e-3
 
 
+# A bench variant of make hazard. HAZARD_CORE names the core netlist, with or
+# without its clamps, and HAZARD_CODES the code of each corner (tt=21,...).
 def main():
     env = simulate.signoff_environment()
     core = os.environ.get("HAZARD_CORE")

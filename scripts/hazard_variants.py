@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Bench variants for the transistor checks of the hazard map.
-
-Writes into a folder, never into the project: a copy of the core without
-its clamps, copies of the bias cell whose vbn diode is k times wider (so the
-amplifiers, which mirror it, run at 1/k of their bias), and for each pair a
-configuration that simulates the lock-check deck on them.
-"""
+"""Bench variants for the transistor checks of the hazard map, written outside the project."""
 
 import argparse
 import os
@@ -40,6 +34,7 @@ def unclamped_core(out):
     return path
 
 
+# The amplifiers mirror the vbn diode, so a diode k times wider runs them at 1/k of their bias
 def divided_bias(out, divider):
     text = read("cells/bias.spice")
     lines = text.splitlines(keepends=True)

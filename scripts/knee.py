@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Our own check of the clamp knees: the schematic bias cell drives one clamp,
-whose summing node is held at vcm while its output is swept, at the typical
-corner. Each knee (100 nA) must lie within the plan's 0.30 V +- 20 mV.
-
-It runs ngspice directly on the kit's models, without signoff, so that a fault
-which leaves the filter with nothing to trim still shows where the knees went.
-"""
+"""Our own check of the clamp knees (100 nA) against the plan's 0.30 V +- 20 mV, at tt."""
 
 import os
 import subprocess
@@ -54,6 +48,8 @@ echo "knee_neg_v = $&knee_neg"
 """
 
 
+# ngspice runs directly on the kit's models, without signoff, so that a fault
+# which leaves the filter nothing to trim still shows where the knees went.
 def main():
     folder = os.path.join(ROOT, "build", "knee")
     os.makedirs(folder, exist_ok=True)
