@@ -24,7 +24,7 @@ Two-integrator loops have a stationary nonlinear oscillation, held up by amplifi
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-24 (`.ci/run` on commit b89e7c1, 46 minutes on 8 cores). The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics; that run ended in SIGNOFF OPEN, because the rows of the model, the logic bench and the flow have no bench yet. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match).
+Every figure below comes from the clean-clone CI run of 2026-12-24 (`.ci/run` on commit c1c58b2, 53 minutes on 8 cores). The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics; that run ended in SIGNOFF PASS, with its three planted faults caught. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match). The datasheet gives the least, typical and greatest value of every row from the model, the schematic and this run.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
@@ -35,18 +35,23 @@ Every figure below comes from the clean-clone CI run of 2026-12-24 (`.ci/run` on
 | tone gain at 10 kHz after calibration | within 1 dB | +0.387 dB | calibration.gain_db |
 | calibration, power-up to within 10 mV of rest | at most 4 ms | 3.150 ms | calibration.settle_ms |
 | recovery from a preload to opposite rails | at most 2 ms | 0.493 ms | recovery.settle_ms |
+| undamped frequency, model against transistors | within 3 % | +0.854 % | model.fosc_error_pct |
 | supply current, calibrated, clock stopped, tt | at most 18 uA (9 uA stretch) | 8.988 uA | calibration.idd_ua |
 | output noise, 10 Hz to 100 kHz, 27 C and 85 C | at most 200 uVrms | 136.7 uVrms | noise.out_uvrms |
 | phase margin, each amplifier in place, codes 0 and 63 | at least 55 deg | 65.2 deg | stability.pm_deg |
 | bias start-up, 10 us and 1 ms ramps | at most 50 us | 27.0 us | startup.settle_us |
-| undamped frequency, model against transistors | within 3 % | not built | model.fosc_error_pct |
+| failed checks of the logic bench | 0 | 0 (one listed miss) | logic.failures |
+| outputs unknown after reset | 0 | 0 | logic.unknown_outputs |
+| violations after detailed routing | 0 | 0 | flow.route_violations |
+| setup slack, slow and fast, 5 % derate | at least 0 | 4.625 ns | flow.setup_slack_ns |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.115 ns | flow.hold_slack_ns |
 
 | core row | limit | worst figure | bench |
 |---|---|---|---|
 | phase margin of the drawn amplifier in each of its loops | at least 55 deg | 65.9 deg | amplifier_loop.pm_deg |
 | bias start-up, extracted | at most 50 us | 27.0 us | startup.settle_us |
 
-The stretch row of 9 uA is met. The open items, each with its reason, are in signoff/pending. The filter has no memory, so the specification's memory pattern test does not apply.
+The stretch row of 9 uA is met. The pending list (signoff/pending) holds two rows. The clamp leakage budget of the plan is out of reach after six recorded attempts (0.211 nA at 0.10 V and 85 C against 0.2 nA). The planted fault of a clamp replica tied to vdd is caught by our own knee check, because with that fault the filter has no resonance to trim on, so the benches refuse to measure, and signoff counts a refusal as no catch; its row is kept open with a reason that starts with 'tool:'. The filter has no memory, so the specification's memory pattern test does not apply.
 
 ## Ports
 
