@@ -90,25 +90,11 @@ def cycles_of(t, v, reference):
 
 
 def oscillation(cycles, periods=PERIODS, share=SETTLED_SHARE):
-    """Frequency over the last whole periods and the last cycle's amplitude.
-
-    Every period timed must have an amplitude of at least share of the last
-    one, so that a loop still growing towards its clamps is refused.
-    """
-    if len(cycles) < periods + 1:
-        raise waveform.MeasureError("%d crossings, %d needed" % (len(cycles), periods + 1))
-    last = cycles[-1][1]
-    if last <= 0:
-        raise waveform.MeasureError("the last cycle has no amplitude")
-    timed = cycles[-(periods + 1):]
-    low = min(amplitude for _, amplitude in timed[1:])
-    if low < share * last:
-        raise waveform.MeasureError("amplitude %.4g V against %.4g V in the last cycle: still growing"
-                                    % (low, last))
-    span = timed[-1][0] - timed[0][0]
-    if span <= 0:
-        raise waveform.MeasureError("crossings are not in time order")
-    return periods / span, last
+    """Frequency over the last whole periods and the last cycle's amplitude, as a measure of this bench."""
+    try:
+        return model_sim.oscillation(cycles, periods, share)
+    except model_sim.ModelError as error:
+        raise waveform.MeasureError(str(error))
 
 
 def reaches_clamps(amplitude, knees, decades):
@@ -330,9 +316,7 @@ def model_frequency(env, code, fit):
 def write_parameters(folder, fit):
     """The fitted parameters as NAME=VALUE lines, for the records that make hazard runs on the model.
     The summing-node capacitance is taken between its two codes at the corner's centred code."""
-    import math
-    centred = min(range(64), key=lambda code: abs(
-        1 / (2 * math.pi * fit["R_OHM"] * (fit["C_FIXED_F"] + code * fit["C_LSB_F"])) - 10e3))
+    centred = model_sim.centred_code(fit)
     parameters = model_parameters(fit, 0)
     parameters["C_SUM_F"] = c_sum(fit, 0) + (c_sum(fit, 63) - c_sum(fit, 0)) * centred / 63
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:

@@ -41,12 +41,14 @@ def run(top, bench, settings, folder, logic=False):
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, top + ".vvp")
-    command = ["iverilog", "-g2012", "-s", top, "-o", image]
+    benches = os.path.join(ROOT, "benches")
+    command = ["iverilog", "-g2012", "-I", benches, "-s", top, "-o", image]
     for name, value in sorted(settings.items()):
         if isinstance(value, float):
             value = repr(value)
         command += ["-P", "%s.%s=%s" % (top, name, value)]
-    sources = ([LOGIC] if logic else []) + MODEL + [os.path.join(ROOT, "benches", bench)]
+    sources = ([LOGIC] if logic else []) + MODEL + [os.path.join(benches, "model_cycles.sv"),
+                                                    os.path.join(benches, bench)]
     compiled = subprocess.run(command + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError("iverilog failed in %s: %s" % (folder, compiled.stderr.strip()))
@@ -77,6 +79,13 @@ def ring_f0(rings):
     return omega0 / (2 * math.pi), omega0 / (2 * sigma)
 
 
+def centred_code(parameters):
+    """The code whose RC frequency lies nearest 10 kHz, where the filter sits after calibration."""
+    import math
+    return min(range(64), key=lambda code: abs(
+        1 / (2 * math.pi * parameters["R_OHM"] * (parameters["C_FIXED_F"] + code * parameters["C_LSB_F"])) - 10e3))
+
+
 def cycles(lines):
     """(time, amplitude) of each 'cycle' line of the undamped or hazard testbench, which
     must end with 'done'. A malformed cycle line or a fatal message is refused."""
@@ -102,14 +111,30 @@ def cycles(lines):
     return found
 
 
+def oscillation(found, periods=5, share=0.9):
+    """Frequency over the last whole periods and the last cycle's amplitude.
+
+    Every period timed must have an amplitude of at least share of the last
+    one, so that a loop still growing towards its limits is refused.
+    """
+    if len(found) < periods + 1:
+        raise ModelError("%d crossings, %d needed" % (len(found), periods + 1))
+    last = found[-1][1]
+    if last <= 0:
+        raise ModelError("the last cycle has no amplitude")
+    timed = found[-(periods + 1):]
+    low = min(amplitude for _, amplitude in timed[1:])
+    if low < share * last:
+        raise ModelError("amplitude %.4g V against %.4g V in the last cycle: still growing" % (low, last))
+    span = timed[-1][0] - timed[0][0]
+    if span <= 0:
+        raise ModelError("crossings are not in time order")
+    return periods / span, last
+
+
 def settled_frequency(found, periods=5):
     """Mean frequency over the last whole periods, once the amplitude is within 90 % of the last cycle's."""
-    if len(found) < periods + 1:
-        raise ModelError("only %d cycles in the record" % len(found))
-    tail = found[-(periods + 1):]
-    if min(amplitude for _, amplitude in tail[1:]) < 0.9 * found[-1][1]:
-        raise ModelError("the oscillation has not settled on its limits by the end of the record")
-    return periods / (tail[-1][0] - tail[0][0])
+    return oscillation(found, periods)[0]
 
 
 def undamped_hz(settings, folder, periods=12, step_s=20e-9):

@@ -116,4 +116,6 @@ benches/model_undamped_tb.sv      undamped loop at a fixed code, kicked once, as
 benches/model_hazard_tb.sv        damped filter after a preload or an input burst
 benches/model_calibration_tb.sv   whole calibration from power-up with the logic, then a ring
 benches/logic_tb.sv               the logic bench's cases around the model
+benches/model_parameters.svh      the model's parameters as the first three take them
+benches/model_cycles.sv           the crossings and cycle peaks that the first two print
 ================================  ==========================================================

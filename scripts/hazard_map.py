@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import os
 import sys
 
@@ -23,12 +22,6 @@ TRIGGERS = {
 BIAS_SCALES = [1.0, 0.5, 0.3, 0.2, 0.15, 0.12, 0.1, 0.08]
 SLEW_V_US = [1.0, 0.3, 0.1, 0.03, 0.01, 0.003]
 RANGE_V = [0.55, 0.4, 0.25, 0.15]
-
-
-def ideal_code(parameters):
-    """The code whose RC frequency lies nearest 10 kHz, where the filter sits after calibration."""
-    return min(range(64), key=lambda code: abs(
-        1 / (2 * math.pi * parameters["R_OHM"] * (parameters["C_FIXED_F"] + code * parameters["C_LSB_F"])) - 10e3))
 
 
 def simulate(folder, settings):
@@ -86,7 +79,7 @@ def jobs_for(corner, parameters, out, slew_range):
     base = dict(parameters)
     base["STEP_S"] = STEP_S
     base["STOP_S"] = RECORD_S
-    base["CODE"] = ideal_code(parameters)
+    base["CODE"] = model_sim.centred_code(parameters)
     jobs = []
     for clamped in (1, 0):
         for trigger, stimulus in TRIGGERS.items():
