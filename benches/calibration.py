@@ -14,13 +14,20 @@ import waveform  # noqa: E402
 LOGIC = "build/rtl/biquad_cal.vvp"
 CELLS = ["cells/biquad_core.spice", "cells/biquad.spice"]
 
-# Timeline of the transient, seconds from the start of the supply ramp
+# Supply ramp and reset release
+# A run may set the ramp (SIGNOFF_TRAMP); rst_n is released 50 us after the
+# supply passes 90 %, and every time below counts from the start of the ramp.
 RAMP = 20e-6
-RESET_RELEASE = 50e-6
-IDLE_FROM = 4.2e-3
-TONE_START = 4.5e-3
-TONE_FROM = 6.0e-3
-STOP = 7.0e-3
+RESET_DELAY = 50e-6
+
+# Timeline after the release, seconds
+# The settle window must reach past the 4 ms limit, so that a late settle
+# reads as a miss. The idle current is taken just before the tone starts.
+SETTLE_WINDOW = 4.05e-3
+IDLE_SPAN = 0.3e-3
+# The tone record starts seven time constants of 2Q/omega0 (Q = 5.5) after the tone
+TONE_WAIT = 1.2e-3
+TONE_RECORD = 0.5e-3
 
 TONE_HZ = 10e3
 TONE_PEAK = 0.1
@@ -28,8 +35,38 @@ BAND = 10e-3
 # One period of the slowest oscillation the trials look for
 FIRST_PERIOD = 100e-6
 
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-def transient_deck(env, root):
+
+def seconds(text):
+    """A time as SPICE writes it (20u, 1m, 1e-3)."""
+    text = text.strip().lower()
+    scale = 1.0
+    if text and text[-1] in SPICE_SCALE:
+        scale = SPICE_SCALE[text[-1]]
+        text = text[:-1]
+    try:
+        value = float(text) * scale
+    except ValueError:
+        raise simulate.SimulationError("cannot read the time %r" % text)
+    if value <= 0:
+        raise simulate.SimulationError("the time %r is not positive" % text)
+    return value
+
+
+class Timeline:
+    """Times of one run, from its supply ramp."""
+
+    def __init__(self, ramp=RAMP):
+        self.ramp = ramp
+        self.release = 0.9 * ramp + RESET_DELAY
+        self.tone_start = self.release + SETTLE_WINDOW
+        self.idle_from = self.tone_start - IDLE_SPAN
+        self.tone_from = self.tone_start + TONE_WAIT
+        self.stop = self.tone_from + TONE_RECORD
+
+
+def transient_deck(env, root, timeline):
     includes = "\n".join(".include %s" % os.path.join(root, name) for name in CELLS)
     return """Calibration from power-up, whole filter with its logic
 .include {header}
@@ -55,7 +92,7 @@ vclock_enable clock_enable 0 dc 1
 bclock clock_gated 0 v = v(clock_raw)*v(clock_enable)
 rclock clock_gated clk 1k
 
-* rst_n released at 50 us through 1 k
+* rst_n released through 1 k
 vreset reset_raw 0 pwl(0 0 {reset} 0 {reset_end} {vdd})
 rreset reset_raw rst_n 1k
 
@@ -92,9 +129,9 @@ wrdata calibration_tran.txt v(vout) v(vcm) v2 vtone v(cal_done) v(cal_err) v(tri
 .end
 """.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], includes=includes,
            stdcells=simulate.STANDARD_CELLS, half=float(env["SIGNOFF_VDD"]) / 2,
-           vdd=env["SIGNOFF_VDD"], ramp=RAMP, reset=RESET_RELEASE,
-           reset_end=RESET_RELEASE + 5e-9, tone_peak=TONE_PEAK, tone_hz=TONE_HZ,
-           tone_start=TONE_START, stop=STOP)
+           vdd=env["SIGNOFF_VDD"], ramp=timeline.ramp, reset=timeline.release,
+           reset_end=timeline.release + 5e-9, tone_peak=TONE_PEAK, tone_hz=TONE_HZ,
+           tone_start=timeline.tone_start, stop=timeline.stop)
 
 
 def ac_deck(env, root, code):
@@ -170,21 +207,22 @@ def main():
         raise simulate.SimulationError("%s is missing, run make rtl first" % LOGIC)
     shutil.copy(LOGIC, os.path.join(folder, os.path.basename(LOGIC)))
 
+    timeline = Timeline(seconds(os.environ["SIGNOFF_TRAMP"]) if os.environ.get("SIGNOFF_TRAMP") else RAMP)
     deck = os.path.join(folder, "calibration_tran.sp")
     with open(deck, "w") as handle:
-        handle.write(transient_deck(env, root))
+        handle.write(transient_deck(env, root, timeline))
     simulate.run(deck, folder, "calibration_tran.log")
     tran = simulate.read_table(os.path.join(folder, "calibration_tran.txt"))
     t = tran["time"]
 
-    done = waveform.first_crossing(t, tran["v(cal_done)"], vdd / 2, RESET_RELEASE)
-    if done is None or done > IDLE_FROM:
-        raise simulate.SimulationError("cal_done did not rise before %g ms" % (IDLE_FROM * 1e3))
+    done = waveform.first_crossing(t, tran["v(cal_done)"], vdd / 2, timeline.release)
+    if done is None or done > timeline.idle_from:
+        raise simulate.SimulationError("cal_done did not rise before %g ms" % (timeline.idle_from * 1e3))
     code = code_at(tran, done + 1e-6, vdd)
     error_flag = waveform.value_at(t, tran["v(cal_err)"], done + 1e-6) > vdd / 2
 
     # Trial 1 sets the MSB, which the reset code 21 does not have
-    trial = waveform.first_crossing(t, tran["v(trim5)"], vdd / 2, RESET_RELEASE)
+    trial = waveform.first_crossing(t, tran["v(trim5)"], vdd / 2, timeline.release)
     if trial is None:
         raise simulate.SimulationError("trial 1 never started")
     vcm = waveform.mean(t, tran["v(vcm)"], trial, trial + FIRST_PERIOD)
@@ -197,10 +235,10 @@ def main():
     rest = rest_level(ac_log)
     f0 = centre_frequency(simulate.read_table(os.path.join(folder, "calibration_ac.txt")))
 
-    settled = waveform.settle_time(t, tran["v(vout)"], rest, BAND, done, TONE_START)
-    idle = waveform.mean(t, tran["idd"], IDLE_FROM, TONE_START)
-    out_amplitude, _ = waveform.tone(t, tran["v(vout)"], TONE_HZ, TONE_FROM, STOP)
-    in_amplitude, _ = waveform.tone(t, tran["vtone"], TONE_HZ, TONE_FROM, STOP)
+    settled = waveform.settle_time(t, tran["v(vout)"], rest, BAND, done, timeline.tone_start)
+    idle = waveform.mean(t, tran["idd"], timeline.idle_from, timeline.tone_start)
+    out_amplitude, _ = waveform.tone(t, tran["v(vout)"], TONE_HZ, timeline.tone_from, timeline.stop)
+    in_amplitude, _ = waveform.tone(t, tran["vtone"], TONE_HZ, timeline.tone_from, timeline.stop)
 
     print("trim_code = %d" % code)
     print("cal_err = %d" % int(error_flag))
@@ -210,7 +248,7 @@ def main():
     print("rest_v = %.5f" % rest)
     if settled is None:
         print("note: vout still outside 10 mV of rest when the tone starts")
-        print("settle_ms = %.4f" % (TONE_START * 1e3))
+        print("settle_ms = %.4f" % (timeline.tone_start * 1e3))
     else:
         print("settle_ms = %.4f" % (settled * 1e3))
     print("f0_khz = %.4f" % (f0 / 1e3))

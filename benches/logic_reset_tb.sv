@@ -77,12 +77,14 @@ module logic_reset_tb;
 
     // Loop stand-in
     // A square wave at 10 kHz for code 40.3, its period following the array
-    // capacitance, so the search runs through both nearest-step phases.
+    // capacitance. The lower code is timed again only when the search kept no
+    // bit, so the LOWER resets put 10 kHz below code 0.
     logic alive = 1'b1;
+    real  centre = 40.3;
     wire running = cmp_en && neg_on && !q_on && !in_on && alive;
 
     function automatic real half_period_ns(input logic [5:0] code);
-        return 0.5e5 * (9.9 + 0.28 * code) / (9.9 + 0.28 * 40.3);
+        return 0.5e5 * (9.9 + 0.28 * code) / (9.9 + 0.28 * centre);
     endfunction
 
     initial forever begin
@@ -125,6 +127,7 @@ module logic_reset_tb;
 
         name = $sformatf("reset in %s, clock %s", target.name(), clock_running ? "running" : "stopped");
         alive = target != RETRY && target != DONE_ERROR;
+        centre = (target == LOWER) ? -2.0 : 40.3;
         clock_on = 1'b1;
         @(negedge clk);
         rst_n = 1'b1;

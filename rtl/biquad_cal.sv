@@ -3,8 +3,9 @@
 // Power-up f0 calibration of the wrapsafe biquad. After reset we open the
 // damping path, kick the undamped loop and time its oscillation on the
 // comparator against the 1 MHz clock. Six SAR trials keep a bit when two
-// periods end within 200 clocks, then the found code and the code plus one are
-// timed again and the one nearer 200 clocks wins. Reset forces the damped,
+// periods end within 200 clocks. The found code keeps the count of the last
+// trial that kept a bit, the code plus one is timed over two periods with no
+// stop at 200, and the one nearer 200 clocks wins. Reset forces the damped,
 // connected state at any time, with or without a clock. A trial that sees no
 // crossing kicks again and repeats once, counting only once the ring of a
 // damped loop would have died, and a second miss sets cal_err.
@@ -24,7 +25,7 @@ module biquad_cal (
 
     localparam logic [5:0]  RESET_CODE     = 6'd21;
     localparam logic [12:0] SETTLE_CLOCKS  = 13'd128;
-    localparam logic [12:0] START_CLOCKS   = 13'd256;
+    localparam logic [12:0] START_CLOCKS   = 13'd64;
     localparam logic [12:0] TIMEOUT_CLOCKS = 13'd1024;
     localparam logic [12:0] SYNC_CLOCKS    = 13'd2;
     localparam logic [12:0] HOLD_CLOCKS    = 13'd4096;
@@ -83,6 +84,7 @@ module biquad_cal (
     logic [11:0] count, count_next;
     logic [11:0] count_lower, count_lower_next;
     logic        crossed, crossed_next;
+    logic        counted, counted_next;
     logic        retry, retry_next;
     logic        kick_next, err_next;
 
@@ -122,6 +124,7 @@ module biquad_cal (
         count_next       = count;
         count_lower_next = count_lower;
         crossed_next     = crossed;
+        counted_next     = counted;
         retry_next       = retry;
         kick_next        = kick;
         err_next         = cal_err;
@@ -147,6 +150,7 @@ module biquad_cal (
                     code_next      = '0;
                     trim_next      = 6'b100000;
                     timer_next     = '0;
+                    counted_next   = 1'b0;
                     retry_next     = 1'b0;
                 end
             end
@@ -208,14 +212,24 @@ module biquad_cal (
             timer_next = '0;
             state_next = WAIT;
             case (phase)
+                // A kept bit's count belongs to the code found so far, since
+                // the trials after it only clear bits. The nearest step then
+                // times the lower code only when no bit was kept.
                 SEARCH: begin
                     code_next = found;
+                    if (bit_keep) begin
+                        count_lower_next = measured;
+                        counted_next     = 1'b1;
+                    end
                     if (bit_index != 3'd0) begin
                         bit_index_next = bit_index - 3'd1;
                         trim_next      = found | (mask >> 1);
                     end else if (found == 6'd63) begin
                         trim_next  = found;
                         state_next = DONE;
+                    end else if (counted_next) begin
+                        phase_next = UPPER;
+                        trim_next  = found + 6'd1;
                     end else begin
                         phase_next = LOWER;
                         trim_next  = found;
@@ -250,6 +264,7 @@ module biquad_cal (
             count       <= '0;
             count_lower <= '0;
             crossed     <= 1'b0;
+            counted     <= 1'b0;
             retry       <= 1'b0;
             trim        <= RESET_CODE;
             kick        <= 1'b1;
@@ -268,6 +283,7 @@ module biquad_cal (
             count       <= count_next;
             count_lower <= count_lower_next;
             crossed     <= crossed_next;
+            counted     <= counted_next;
             retry       <= retry_next;
             trim        <= trim_next;
             kick        <= kick_next;

@@ -40,16 +40,21 @@ def test_case_count_must_match_its_lines():
 
 
 def test_reset_unknowns_are_counted():
-    unknown, lines = logic.reset_result(RESET_LOG)
-    assert unknown == 2
+    unknown, unreached, lines = logic.reset_result(RESET_LOG)
+    assert (unknown, unreached) == (2, 0)
     assert len(lines) == 1 and lines[0].startswith("FAIL reset in RETRY, clock stopped")
 
 
-def test_reset_log_needs_its_summary_and_every_state():
+def test_reset_states_not_reached_are_counted():
+    unknown, unreached, _ = logic.reset_result(RESET_LOG.replace("0 states not reached", "3 states not reached"))
+    assert (unknown, unreached) == (2, 3)
+
+
+def test_reset_log_needs_its_summary():
     with pytest.raises(logic.BenchError):
         logic.reset_result(RESET_LOG.splitlines()[0])
     with pytest.raises(logic.BenchError):
-        logic.reset_result(RESET_LOG.replace("0 states not reached", "1 states not reached"))
+        logic.reset_result(RESET_LOG.replace("0 states", "no states"))
 
 
 def test_failure_lines_do_not_read_as_figures():

@@ -103,6 +103,11 @@ module biquad_cal_tb;
         check(neg_on === 1'b0 && cmp_en === 1'b0, {name, ": negative damping or comparator left on"});
     endtask
 
+    // Trials ended, including those of the nearest step
+    int trials = 0;
+
+    always @(posedge clk) if (rst_n && dut.trial_end) trials++;
+
     // Reset with the clock running, then release on a falling clock edge
     task automatic reset_and_release();
         rst_n = 1'b0;
@@ -110,6 +115,7 @@ module biquad_cal_tb;
         repeat (3) @(posedge clk);
         @(negedge clk);
         kick_edges = 0;
+        trials = 0;
         rst_n = 1'b1;
     endtask
 
@@ -162,11 +168,13 @@ module biquad_cal_tb;
             #1;
             clocks++;
         end
-        check(clocks == 256, $sformatf("start took %0d clocks, expected 256", clocks));
+        check(clocks == 64, $sformatf("start took %0d clocks, expected 64", clocks));
         check(trim === 6'd32, "first trial code is not 32");
         wait_done("typical");
         check_restored("typical");
         check(trim === 6'd21 && cal_err === 1'b0, $sformatf("typical: code %0d", trim));
+        // Bits were kept, so only the upper code is timed after the search
+        check(trials == 7, $sformatf("typical: %0d trials, expected 7", trials));
         $display("typical: code %0d", trim);
 
         // Known codes across the range
@@ -175,6 +183,8 @@ module biquad_cal_tb;
         calibrate(0.0,  6'd0,  1'b0, "code 0");
         calibrate(63.0, 6'd63, 1'b0, "code 63");
         calibrate(-2.0, 6'd0,  1'b0, "below range");
+        // No bit was kept, so codes 0 and 1 are both timed after the search
+        check(trials == 8, $sformatf("below range: %0d trials, expected 8", trials));
         calibrate(66.0, 6'd63, 1'b0, "above range");
         calibrate(13.7, 6'd14, 1'b0, "13.7");
         calibrate(40.3, 6'd40, 1'b0, "40.3");
@@ -225,7 +235,7 @@ module biquad_cal_tb;
         @(negedge in_on);
         fork
             begin
-                #(256 * CLOCK_NS - 800.0);
+                #(64 * CLOCK_NS - 800.0);
                 cmp = 1'b1;
                 #1000.0;
                 cmp = 1'b0;
