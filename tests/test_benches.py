@@ -74,6 +74,26 @@ def test_code_read_from_the_trim_pins():
     assert calibration.code_at(columns, 0.5, 1.2) == 44
 
 
+def test_ramp_times_read_as_spice_writes_them():
+    assert calibration.seconds("1m") == pytest.approx(1e-3)
+    assert calibration.seconds("20u") == pytest.approx(20e-6)
+    assert calibration.seconds("2e-3") == pytest.approx(2e-3)
+    for text in ("", "fast", "1x", "-1m", "0"):
+        with pytest.raises(simulate.SimulationError):
+            calibration.seconds(text)
+
+
+def test_reset_follows_the_ramp_and_the_tone_follows_the_reset():
+    fast, slow = calibration.Timeline(20e-6), calibration.Timeline(1e-3)
+    assert fast.release == pytest.approx(68e-6)
+    assert slow.release == pytest.approx(0.95e-3)
+    for timeline in (fast, slow):
+        assert timeline.tone_start > 4e-3
+        assert timeline.idle_from < timeline.tone_start < timeline.tone_from < timeline.stop
+        assert (timeline.stop - timeline.tone_from) * 10e3 == pytest.approx(round((timeline.stop - timeline.tone_from) * 10e3))
+    assert slow.tone_start - fast.tone_start == pytest.approx(slow.release - fast.release)
+
+
 def test_probe_goes_between_amplifier_and_net():
     text = stability.probed_core(CORE_LINES, "xota2")
     lines = text.splitlines()
