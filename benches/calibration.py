@@ -88,9 +88,7 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * 1 MHz clock, 5 ns edges through 1 k, stopped as cal_done rises
 vclock clock_raw 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-vclock_enable clock_enable 0 dc 1
-bclock clock_gated 0 v = v(clock_raw)*v(clock_enable)
-rclock clock_gated clk 1k
+rclock clock_raw clk 1k
 
 * rst_n released through 1 k
 vreset reset_raw 0 pwl(0 0 {reset} 0 {reset_end} {vdd})
@@ -116,7 +114,10 @@ ctrim5 trim5 0 10f
 save vout vcm vsig vsrc cal_done cal_err trim0 trim1 trim2 trim3 trim4 trim5 xdut.xcore.v2 vdd#branch
 stop when v(cal_done) > {half}
 tran 0.5u {stop} 0 1u
-alter vclock_enable dc = 0
+
+* The stopped clock keeps no edges in its pulse. Held at 0 V by a multiplier,
+* its breakpoints went on restarting the time step every half period.
+alter @vclock[pulse] = [ 0 0 1 5n 5n 1 2 ]
 delete all
 resume
 set wr_vecnames
