@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_CELLS := ota clamp bias
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
 
-.PHONY: setup rtl layout rules knee test check signoff sim flow hazard crossings picture datasheet clean
+.PHONY: setup rtl layout rules knee test check signoff sim flow hazard crossings picture datasheet clean ramp settings
 
 setup:
 	bash scripts/setup.sh
@@ -56,6 +56,14 @@ test: check signoff
 
 sim: rtl
 	signoff sim signoff/biquad.toml calibration --corner tt
+
+# Calibration with a 1 ms supply ramp at fast_hot, recorded in the design review
+ramp: rtl layout
+	bash scripts/calibration_runs.sh ramp
+
+# Calibration with the deck's simulator settings and the configuration's, every corner
+settings: rtl layout
+	bash scripts/calibration_runs.sh settings
 
 # Logic through the kit's OpenROAD flow into build/flow
 flow:

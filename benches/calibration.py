@@ -35,6 +35,15 @@ BAND = 10e-3
 # One period of the slowest oscillation the trials look for
 FIRST_PERIOD = 100e-6
 
+# Simulator settings
+# SPICE's own default tolerances, trapezoidal integration and KLU. XSPICE
+# lowers trtol to 1 once a digital device is present, which with the clock's
+# edges made this run about 2.5 times longer. With the extracted core, gear
+# stopped with 'timestep too small' as the comparator toggled. A comparison
+# run may set CALIBRATION_OPTIONS to other settings, or to nothing for the
+# configuration's own.
+DECK_OPTIONS = ".options reltol=1e-3 xtrtol=7 klu method=trap"
+
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -74,14 +83,7 @@ def transient_deck(env, root, timeline):
 .include {stdcells}
 {includes}
 
-* SPICE's own default tolerances. XSPICE lowers trtol to 1 once a digital
-* device is present, which with the clock's edges made this run about 2.5
-* times longer.
-* Trapezoidal integration and KLU: with the extracted core, gear stopped
-* with 'timestep too small' as the comparator toggled (0.26 ms with Sparse,
-* 1.75 ms with KLU). The kit's spiceinit warns that KLU does not suit every
-* run, so its results were compared with Sparse over the first 60 us.
-.options reltol=1e-3 xtrtol=7 klu method=trap
+{options}
 
 * Supply ramp
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -130,6 +132,7 @@ wrdata calibration_tran.txt v(vout) v(vcm) v2 vtone v(cal_done) v(cal_err) v(tri
 .end
 """.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], includes=includes,
            stdcells=simulate.STANDARD_CELLS, half=float(env["SIGNOFF_VDD"]) / 2,
+           options=os.environ.get("CALIBRATION_OPTIONS", DECK_OPTIONS),
            vdd=env["SIGNOFF_VDD"], ramp=timeline.ramp, reset=timeline.release,
            reset_end=timeline.release + 5e-9, tone_peak=TONE_PEAK, tone_hz=TONE_HZ,
            tone_start=timeline.tone_start, stop=timeline.stop)
