@@ -155,3 +155,7 @@ The whole calibration at tt on the extracted core with the clamps removed (make 
 Calibration deck on the schematic
 ---------------------------------
 The calibration deck's trapezoidal integration with KLU, which the extracted core needs, stopped with 'timestep too small' on the schematic netlist at slow_cold (2.30 ms) and fast_hot (0.34 ms), in a schematic run for the datasheet. With gear integration the schematic ran at slow_cold, and stopped again at fast_hot (0.92 ms). The sign-off runs the extracted core, where the deck finishes at every corner; the datasheet says which schematic figures are missing.
+
+Calibration transient spent half its time after cal_done
+--------------------------------------------------------
+The calibration bench took 30 to 37 minutes a corner on one thread in CI. ngspice's own counters (rusage) and a profile of a tt run showed where. While the clock runs, every edge costs about 19 time points: six inside the 5 ns edge and twelve more while the step grows back from about 0.1 ns, because ngspice cuts the step at each of the pulse's breakpoints. That makes about 38 points and 190 Newton iterations a clock period, and 55 % of the time goes to the PSP103 model of about 320 transistors, of which 144 are kit cells. After cal_done the clock was held at 0 V by a multiplier, but its pulse source went on placing breakpoints every half period, so an idle filter still took 29 points a microsecond (198 s a millisecond of simulated time, against 8 s with a quiet source). The deck now empties the pulse when cal_done rises. The calibration sequence is also shorter (start step of 64 clocks, and the nearest step times the lower code only when the search kept no bit), and the tone record is 0.5 ms, taken 1.2 ms after the tone starts.
