@@ -100,10 +100,11 @@ RUNS = {
     "bias_noise_resistor": ("decks_bias.toml", {"bias": "tests/cases/bias_vcm_100k.spice"}, None),
     "bias_noise_corner": ("decks_bias.toml", {"bias": "tests/cases/bias_vcm_corner.spice"}, None),
     "bias_noise_quiet": ("decks_bias.toml", {"bias": "tests/cases/bias_vcm_quiet.spice"}, None),
-    "clamp_lopsided": ("decks_amplifier.toml", {"clamp": "tests/cases/clamp_lopsided.spice"}, None),
-    "clamp_mirrored": ("decks_amplifier.toml", {"clamp": "tests/cases/clamp_mirrored.spice"}, None),
-    "clamp_missing": ("decks_amplifier.toml", {"clamp": "tests/cases/clamp_lopsided.spice"},
-                      deck_copy("clamp_dc", "xdut out sum vgn vgp vdd 0 clamp", "* clamp left out")),
+    "clamp_lopsided": ("decks_clamp.toml", {"clamp": "tests/cases/clamp_lopsided.spice"}, None),
+    "clamp_mirrored": ("decks_clamp.toml", {"clamp": "tests/cases/clamp_mirrored.spice"}, None),
+    "clamp_weak": ("decks_clamp.toml", {"clamp": "tests/cases/clamp_weak.spice"}, None),
+    "clamp_missing": ("decks_clamp.toml", {},
+                      deck_copy("clamp_dc", "xclamp1 vout clamp_sum vgn vgp vdd 0 clamp", "* clamp left out")),
     "trim_msb_worst": ("decks_trim.toml", {"trim_array": "tests/cases/trim_msb_worst.spice"}, None),
     "trim_lsb_worst": ("decks_trim.toml", {"trim_array": "tests/cases/trim_lsb_worst.spice"}, None),
     "trim_reference_off": ("decks_trim.toml", {"trim_array": "tests/cases/trim_msb_worst.spice"},
@@ -378,17 +379,16 @@ def clamp_voltage(clamp, current):
 
 
 def check_clamp(figures, clamp):
-    assert value(figures, "clamp_knee_p_v") == pytest.approx(clamp_voltage(clamp, 100e-9), abs=1e-4)
-    assert value(figures, "clamp_knee_n_v") == pytest.approx(-clamp_voltage(clamp, -100e-9), abs=1e-4)
+    assert value(figures, "clamp_knee_pos_v") == pytest.approx(clamp_voltage(clamp, 100e-9), abs=1e-4)
+    assert value(figures, "clamp_knee_neg_v") == pytest.approx(-clamp_voltage(clamp, -100e-9), abs=1e-4)
     leakage = max(abs(clamp_current(clamp, 0.1)), abs(clamp_current(clamp, -0.1)))
     assert value(figures, "clamp_i_010_na") == pytest.approx(leakage * 1e9, rel=2e-3)
-    # These currents lie under ngspice's 1 pA abstol, which costs about 1 %.
     conductance = (clamp_current(clamp, 1e-3) - clamp_current(clamp, -1e-3)) / 2e-3
-    assert value(figures, "clamp_g0_ns") == pytest.approx(conductance * 1e9, rel=0.02)
-    strength = max(clamp_voltage(clamp, 0.9e-6), -clamp_voltage(clamp, -0.9e-6))
-    assert value(figures, "clamp_v_09ua_v") == pytest.approx(strength, abs=1e-4)
-    weaker = min(clamp_current(clamp, 0.39), -clamp_current(clamp, -0.39))
-    assert value(figures, "clamp_i_039_ua") == pytest.approx(weaker * 1e6, rel=2e-3)
+    assert value(figures, "clamp_g0_ns") == pytest.approx(conductance * 1e9, rel=2e-3)
+    sides = [clamp_current(clamp, 0.39), -clamp_current(clamp, -0.39)]
+    assert value(figures, "clamp_i_039_pos_ua") == pytest.approx(sides[0] * 1e6, rel=2e-3)
+    assert value(figures, "clamp_i_039_neg_ua") == pytest.approx(sides[1] * 1e6, rel=2e-3)
+    assert value(figures, "clamp_i_039_ua") == pytest.approx(min(sides) * 1e6, rel=2e-3)
 
 
 @uses("clamp_lopsided", "clamp_mirrored")
@@ -397,13 +397,19 @@ def test_clamp_figures_and_worst_side_in_both_orders(runs):
     mirrored = figures_of(runs, "clamp_mirrored")
     check_clamp(lopsided, LOPSIDED)
     check_clamp(mirrored, MIRRORED)
-    assert value(lopsided, "clamp_knee_p_v") == pytest.approx(value(mirrored, "clamp_knee_n_v"), abs=1e-4)
+    assert value(lopsided, "clamp_knee_pos_v") == pytest.approx(value(mirrored, "clamp_knee_neg_v"), abs=1e-4)
     assert sorted(lopsided["clamp_knee_v"]) == pytest.approx([0.30, 0.32], abs=1e-3)
+    assert sorted(mirrored["clamp_knee_v"]) == pytest.approx([0.30, 0.32], abs=1e-3)
+
+
+@uses("clamp_weak")
+def test_clamp_bench_refuses_a_clamp_without_a_knee(runs):
+    assert_refused(runs, "clamp_weak", "clamp_knee_v", "clamp_dc error: the clamp never passes +100 nA")
 
 
 @uses("clamp_missing")
 def test_clamp_bench_without_a_clamp_fails(runs):
-    assert_refused(runs, "clamp_missing", "clamp_knee_v", "meas dc knee_p when iclamp=100n failed")
+    assert_refused(runs, "clamp_missing", "clamp_knee_v", "clamp_dc error: the clamp never passes +100 nA")
 
 
 # Trim switches
