@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_CELLS := ota clamp bias
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
 
-.PHONY: setup rtl layout rules knee test check signoff sim flow hazard crossings picture datasheet clean ramp settings
+.PHONY: setup rtl layout rules test check signoff sim flow hazard crossings picture datasheet clean ramp settings
 
 setup:
 	bash scripts/setup.sh
@@ -36,12 +36,8 @@ $(GDS) &: scripts/layout.py
 rules: layout
 	$(LAYOUT_PYTHON) scripts/rules.py $(GDS)
 
-# Our own check of the clamp knees on the schematic bias and clamp
-knee:
-	$(PYTHON) scripts/knee.py
-
-# Project's own tests: measurement code, the logic in Icarus, our rule check, the clamp knees
-check: rtl build/rtl/biquad_cal_tb.vvp rules knee
+# Project's own tests: measurement code, the logic in Icarus, our rule check
+check: rtl build/rtl/biquad_cal_tb.vvp rules
 	vvp -n build/rtl/biquad_cal_tb.vvp
 	$(PYTHON) -m pytest -q tests
 

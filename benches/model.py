@@ -357,6 +357,7 @@ def main():
         transistors[code], amplitude = transistor_frequency(env, code, fit)
         print("fosc_khz_transistor_code%d = %.6g" % (code, transistors[code] / 1e3))
         print("amplitude_transistor_code%d_v = %.4g" % (code, amplitude))
+        print("amplitude_transistor_v = %.4g" % amplitude)
         timing.append("transistors at code %d %.0f s" % (code, time.time() - started))
 
     for code in CODES:
