@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -97,6 +98,9 @@ RUNS = {
     "startup_settle": ("decks_bias.toml", {"bias": "tests/cases/bias_settle_21us.spice"}, None),
     "startup_early": ("decks_bias.toml", {"bias": "tests/cases/bias_settle_early.spice"}, None),
     "startup_dead": ("decks_bias.toml", {"bias": "tests/cases/bias_dead.spice"}, None),
+    "startup_off": ("decks_bias.toml", {"bias": "tests/cases/bias_off.spice"}, None),
+    "startup_held": ("decks_bias.toml", {"bias": "tests/cases/bias_held.spice"}, None),
+    "startup_no_pair": ("decks_bias.toml", {"bias": "tests/cases/bias_no_pair.spice"}, None),
     "bias_noise_resistor": ("decks_bias.toml", {"bias": "tests/cases/bias_vcm_100k.spice"}, None),
     "bias_noise_corner": ("decks_bias.toml", {"bias": "tests/cases/bias_vcm_corner.spice"}, None),
     "bias_noise_quiet": ("decks_bias.toml", {"bias": "tests/cases/bias_vcm_quiet.spice"}, None),
@@ -220,21 +224,53 @@ def assert_refused(runs, name, figure, message):
 @uses("startup_settle")
 def test_startup_settles_21_us_after_90_percent(runs):
     figures = figures_of(runs, "startup_settle")
-    assert value(figures, "settle_us") == pytest.approx(21.0, abs=0.1)
-    assert value(figures, "bias_idd_ua") == pytest.approx(1.0, rel=1e-3)
+    # The stand-in's step settles through the real vbn load in well under 1 us.
+    assert value(figures, "settle_us") == pytest.approx(21.0, abs=0.5)
+    assert value(figures, "bias_iref_ua") == pytest.approx(0.2, rel=1e-3)
+    assert value(figures, "bias_op_ua") == pytest.approx(0.2, rel=1e-3)
+    assert abs(value(figures, "bias_final_error_pct")) < 0.01
+    assert abs(value(figures, "startup_release_na")) < 1e-6
     assert value(figures, "vcm_v") == pytest.approx(VDD / 2, abs=1e-3)
     assert value(figures, "knee_n_v") == pytest.approx(0.30, abs=1e-3)
     assert value(figures, "knee_p_v") == pytest.approx(0.25, abs=1e-3)
 
 
 @uses("startup_early")
-def test_startup_settled_before_90_percent_reads_zero(runs):
-    assert value(figures_of(runs, "startup_early"), "settle_us") == 0
+def test_startup_settled_before_90_percent_reads_zero_and_ends_5_percent_high(runs):
+    figures = figures_of(runs, "startup_early")
+    assert value(figures, "settle_us") == 0
+    # 0.21 uA at the end against 0.2 uA at the operating point; the ratio
+    # taken the wrong way round would read -4.76
+    assert value(figures, "bias_final_error_pct") == pytest.approx(5.0, abs=0.01)
 
 
 @uses("startup_dead")
 def test_startup_of_a_dead_cell_fails(runs):
     assert_refused(runs, "startup_dead", "settle_us", "the cell did not start")
+
+
+@uses("startup_off")
+def test_startup_with_the_operating_point_off_fails(runs):
+    assert_refused(runs, "startup_off", "bias_final_error_pct", "which found the cell off")
+
+
+def row_limit(name):
+    with open(os.path.join(ROOT, "signoff", "biquad.toml"), "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row["name"] == name]
+    assert len(rows) == 1, "expected one row %s" % name
+    return rows[0]["max"]
+
+
+@uses("startup_held")
+def test_startup_pair_that_never_lets_go_reads_50_na_past_its_row(runs):
+    release = value(figures_of(runs, "startup_held"), "startup_release_na")
+    assert release == pytest.approx(50.0, rel=1e-3)
+    assert release > row_limit("startup_release")
+
+
+@uses("startup_no_pair")
+def test_startup_of_a_cell_without_the_pair_fails(runs):
+    assert_refused(runs, "startup_no_pair", "startup_release_na", "the cell lacks them")
 
 
 def resistor_noise(resistance, capacitance, frequency):

@@ -1,10 +1,12 @@
-* Stand-in bias that never starts
+* Stand-in bias that runs at its operating point and never starts from the ramp
 .subckt bias vcm vbn vgn vgp vdd vss
 bvcm vcm vss v = v(vdd, vss) / 2
 bknee_n knee_n vss v = v(vcm, vss) - 0.3
 bknee_p knee_p vss v = v(vcm, vss) + 0.25
-bvbn vbn vss v = 0
-bvgn vgn vss v = 0.5
-bvgp vgp vss v = 0.5
-bsupply vdd vss i = 1u
+bvgn vgn vss v = v(vcm, vss) - 0.3
+bvgp vgp vss v = v(vcm, vss) + 0.3
+bvbn vdd vbn i = 0.2u * (1 - min(max(time / 10n, 0), 1))
+xdiode vbn vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+bstart_tap start_tap vss v = 0
+bstack stack vss v = 0
 .ends bias

@@ -1,10 +1,12 @@
-* Stand-in bias whose vbn steps at 30 us, so settle_us is 21 with a 10 us ramp
+* Stand-in bias whose vbn current dips from 5 us to 30 us, so settle_us is 21 with a 10 us ramp
 .subckt bias vcm vbn vgn vgp vdd vss
 bvcm vcm vss v = v(vdd, vss) / 2
 bknee_n knee_n vss v = v(vcm, vss) - 0.3
 bknee_p knee_p vss v = v(vcm, vss) + 0.25
-bvbn vbn vss v = 0.15 + 0.1 * min(max((time - 30u) / 10n, 0), 1)
-bvgn vgn vss v = 0.5
-bvgp vgp vss v = 0.5
-bsupply vdd vss i = 1u
+bvgn vgn vss v = v(vcm, vss) - 0.3
+bvgp vgp vss v = v(vcm, vss) + 0.3
+bvbn vdd vbn i = 0.2u - 0.1u * min(max((time - 5u) / 10n, 0), 1) + 0.1u * min(max((time - 30u) / 10n, 0), 1)
+xdiode vbn vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+bstart_tap start_tap vss v = 0
+bstack stack vss v = 0
 .ends bias

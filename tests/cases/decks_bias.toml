@@ -36,6 +36,18 @@ name = "startup_dead"
 deck = "benches/startup.sp"
 
 [[bench]]
+name = "startup_off"
+deck = "benches/startup.sp"
+
+[[bench]]
+name = "startup_held"
+deck = "benches/startup.sp"
+
+[[bench]]
+name = "startup_no_pair"
+deck = "benches/startup.sp"
+
+[[bench]]
 name = "bias_noise_resistor"
 deck = "benches/bias_noise.sp"
 
