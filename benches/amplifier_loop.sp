@@ -1,4 +1,8 @@
 Phase margin of the drawn amplifier in each of its loops, by Tian's method
+* The core configuration does not list the trim array, so its schematic comes
+* from this include there.
+.include cells/trim_array.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vsupply vdd 0 {vdd}
 xbias vcm vbn vgn vgp vdd 0 bias
 
@@ -11,14 +15,25 @@ eground ground 0 vcm 0 1
 * (shunt). The 1 GH inductors hold the integrators at vcm for the operating
 * point, as the filter's outer loop does, and are open above 1 Hz.
 
-* Integrator at code 0, 9.9 pF, with the band-pass output's 2 pF pin load
+* Integrator at code 0, the trim array with its kit drivers, and the band-pass
+* output's 2 pF pin load
 xota1 vcm sum1 drive1 vbn vdd 0 ota
 vt1 drive1 out1 dc 0 ac 0
 it1 0 drive1 dc 0 ac 0
 xclamp1 out1 sum1 vgn vgp vdd 0 clamp
-xcf1a sum1 out1 cap_cmim w=46.85u l=46.85u
-xcf1b sum1 out1 cap_cmim w=46.85u l=46.85u
-xcf1c sum1 out1 cap_cmim w=46.85u l=46.85u
+xtrim1 out1 sum1 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5 vdd 0 trim_array
+xdt1_0 b1_0 0 vdd 0 sg13g2_buf_1
+xdt1_1 b1_1 0 vdd 0 sg13g2_buf_1
+xdt1_2 b1_2 0 vdd 0 sg13g2_buf_1
+xdt1_3 b1_3 0 vdd 0 sg13g2_buf_1
+xdt1_4 b1_4 0 vdd 0 sg13g2_buf_1
+xdt1_5 b1_5 0 vdd 0 sg13g2_buf_1
+xdn1_0 bn1_0 0 vdd 0 sg13g2_inv_1
+xdn1_1 bn1_1 0 vdd 0 sg13g2_inv_1
+xdn1_2 bn1_2 0 vdd 0 sg13g2_inv_1
+xdn1_3 bn1_3 0 vdd 0 sg13g2_inv_1
+xdn1_4 bn1_4 0 vdd 0 sg13g2_inv_1
+xdn1_5 bn1_5 0 vdd 0 sg13g2_inv_1
 xlead1 sum1 ground cap_cmim w=18.2u l=18.2u
 xrin1a sum1 rin1_1 0 rhigh w=1u l=169u
 xrin1b rin1_1 rin1_2 0 rhigh w=1u l=169u
@@ -31,20 +46,25 @@ xrout1d rout1_3 ground 0 rhigh w=1u l=169u
 cpin1 out1 0 2p
 ldc1 out1 sum1 1g
 
-* Integrator at code 63, 9.9 pF and 63 units of 0.28 pF
+* Integrator at code 63, the same array and drivers with every bit on
 xota2 vcm sum2 drive2 vbn vdd 0 ota
 vt2 drive2 out2 dc 0 ac 0
 it2 0 drive2 dc 0 ac 0
 xclamp2 out2 sum2 vgn vgp vdd 0 clamp
-xcf2a sum2 out2 cap_cmim w=46.85u l=46.85u
-xcf2b sum2 out2 cap_cmim w=46.85u l=46.85u
-xcf2c sum2 out2 cap_cmim w=46.85u l=46.85u
-xcf2d sum2 out2 cap_cmim w=62.6u l=62.6u
-xcf2e sum2 out2 cap_cmim w=62.6u l=62.6u
-xcf2f sum2 out2 cap_cmim w=62.6u l=62.6u
+xtrim2 out2 sum2 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 bn2_0 bn2_1 bn2_2 bn2_3 bn2_4 bn2_5 vdd 0 trim_array
+xdt2_0 b2_0 vdd vdd 0 sg13g2_buf_1
+xdt2_1 b2_1 vdd vdd 0 sg13g2_buf_1
+xdt2_2 b2_2 vdd vdd 0 sg13g2_buf_1
+xdt2_3 b2_3 vdd vdd 0 sg13g2_buf_1
+xdt2_4 b2_4 vdd vdd 0 sg13g2_buf_1
+xdt2_5 b2_5 vdd vdd 0 sg13g2_buf_1
+xdn2_0 bn2_0 vdd vdd 0 sg13g2_inv_1
+xdn2_1 bn2_1 vdd vdd 0 sg13g2_inv_1
+xdn2_2 bn2_2 vdd vdd 0 sg13g2_inv_1
+xdn2_3 bn2_3 vdd vdd 0 sg13g2_inv_1
+xdn2_4 bn2_4 vdd vdd 0 sg13g2_inv_1
+xdn2_5 bn2_5 vdd vdd 0 sg13g2_inv_1
 xlead2 sum2 ground cap_cmim w=18.2u l=18.2u
-* series switches' junctions at code 63, 0.27 pF more than at code 0 (trim_switch bench at tt)
-cswitch2 sum2 0 0.27p
 xrin2a sum2 rin2_1 0 rhigh w=1u l=169u
 xrin2b rin2_1 rin2_2 0 rhigh w=1u l=169u
 xrin2c rin2_2 rin2_3 0 rhigh w=1u l=169u
