@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import logic_leakage  # noqa: E402
 import simulate  # noqa: E402
 import waveform  # noqa: E402
 
@@ -210,6 +211,7 @@ def main():
     if not os.path.exists(LOGIC):
         raise simulate.SimulationError("%s is missing, run make rtl first" % LOGIC)
     shutil.copy(LOGIC, os.path.join(folder, os.path.basename(LOGIC)))
+    logic_amperes, logic_note = logic_leakage.corner_leakage(os.path.join(folder, "logic_leakage"))
 
     timeline = Timeline(seconds(os.environ["SIGNOFF_TRAMP"]) if os.environ.get("SIGNOFF_TRAMP") else RAMP)
     deck = os.path.join(folder, "calibration_tran.sp")
@@ -257,13 +259,16 @@ def main():
         print("settle_ms = %.4f" % (settled * 1e3))
     print("f0_khz = %.4f" % (f0 / 1e3))
     print("gain_db = %.3f" % (20 * math.log10(out_amplitude / in_amplitude)))
-    print("idd_ua = %.3f" % (idle * 1e6))
+    print("idd_analog_ua = %.3f" % (idle * 1e6))
+    print("logic_leakage_ua = %.4f" % (logic_amperes * 1e6))
+    print("note: %s" % logic_note)
+    print("idd_ua = %.3f" % ((idle + logic_amperes) * 1e6))
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (simulate.SimulationError, waveform.MeasureError, OSError) as error:
+    except (simulate.SimulationError, waveform.MeasureError, logic_leakage.LeakageError, OSError) as error:
         print("error: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -21,7 +21,7 @@ fi
 
 # Tools of the machine image that no registry serves
 missing=0
-for tool in ngspice iverilog vvp signoff openroad yosys; do
+for tool in ngspice iverilog vvp signoff openroad yosys sta; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not installed" >&2
     missing=1
