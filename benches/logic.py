@@ -23,19 +23,43 @@ COUNT_RESOLUTION_HZ = TARGET_HZ / 200
 C_FIXED_F = 9.9e-12
 C_LSB_F = 0.28e-12
 
-# Amplifier and clamp span of the model
-# The model bench fitted GBW from 0.757 MHz (slow_cold) to 2.345 MHz
-# (fast_hot), slew from 0.360 V/us (slow_cold, rising) to 1.864 V/us
-# (fast_hot, rising), and knees from 0.289 V (slow_cold) to 0.301 V (tt), on
-# the extracted core (signoff sim of the model bench at each corner, commit
-# e2eaefb). The ends below lie a little beyond.
+# Model parameters
+# The model bench fitted these on the extracted core at tt, slow_cold and
+# fast_hot (signoff sim signoff/biquad.toml model --corner CORNER, commit
+# fbb2774, 2026-12-24). TYPICAL holds the tt fit, which every case starts
+# from. Each end of SPAN lies a little beyond the lowest or the highest of
+# the three fits. The output's upper limit sits 20 mV below the fitted one
+# at each end, and its lower limit, fitted within 0.1 mV of vss, spans 0 to
+# 20 mV.
+# C_SUM_F spans the fits at codes 0 and 63 (152 fF at slow_cold to 447 fF
+# at fast_hot), because the model takes one value for every code.
+TYPICAL = {
+    "VDD": 1.2, "VCM": 0.6024, "GBW_HZ": 1.334e6, "A0_DB": 78.2,
+    "SLEW_RISE_V_S": 0.819e6, "SLEW_FALL_V_S": 0.822e6, "I_SOURCE_A": 194e-6, "I_SINK_A": 2.24e-6,
+    "V_OUT_LOW": 0.0, "V_OUT_HIGH": 1.197, "C_SUM_F": 247e-15,
+    "CLAMP_KNEE_POS_V": 0.3008, "CLAMP_KNEE_NEG_V": 0.2973,
+    "CLAMP_DECADE_POS_V": 0.0756, "CLAMP_DECADE_NEG_V": 0.0752,
+    "CMP_HYST_V": 7.15e-3, "CMP_OFFSET_V": 7.7e-6, "CMP_DELAY_S": 0.229e-6,
+}
 SPAN = {
-    "low": {"GBW_HZ": 0.72e6, "SLEW_V_S": 0.34e6, "CLAMP_KNEE_V": 0.28},
-    "high": {"GBW_HZ": 2.45e6, "SLEW_V_S": 1.95e6, "CLAMP_KNEE_V": 0.31},
+    "low": {"VDD": 1.08, "VCM": 0.541, "GBW_HZ": 0.72e6, "A0_DB": 72.0,
+            "SLEW_RISE_V_S": 0.34e6, "SLEW_FALL_V_S": 0.48e6, "I_SOURCE_A": 140e-6, "I_SINK_A": 1.1e-6,
+            "V_OUT_LOW": 0.0, "V_OUT_HIGH": 1.058, "C_SUM_F": 140e-15,
+            "CLAMP_KNEE_POS_V": 0.28, "CLAMP_KNEE_NEG_V": 0.28,
+            "CLAMP_DECADE_POS_V": 0.060, "CLAMP_DECADE_NEG_V": 0.060,
+            "CMP_HYST_V": 5.5e-3, "CMP_OFFSET_V": -50e-6, "CMP_DELAY_S": 0.15e-6},
+    "high": {"VDD": 1.32, "VCM": 0.664, "GBW_HZ": 2.45e6, "A0_DB": 81.0,
+             "SLEW_RISE_V_S": 1.95e6, "SLEW_FALL_V_S": 1.56e6, "I_SOURCE_A": 260e-6, "I_SINK_A": 4.8e-6,
+             "V_OUT_LOW": 0.02, "V_OUT_HIGH": 1.295, "C_SUM_F": 470e-15,
+             "CLAMP_KNEE_POS_V": 0.31, "CLAMP_KNEE_NEG_V": 0.31,
+             "CLAMP_DECADE_POS_V": 0.092, "CLAMP_DECADE_NEG_V": 0.092,
+             "CMP_HYST_V": 8.5e-3, "CMP_OFFSET_V": 50e-6, "CMP_DELAY_S": 0.35e-6},
 }
 
 # Ends of the RC range, relative to nominal: 1.529 at slow_cold and 0.590 at
-# fast_hot in the same runs
+# fast_hot in the same runs. The capacitors of the model are one MIM and
+# keep their ratios at every corner, so R alone carries the RC factor and the
+# capacitors stay at their nominal values.
 RC_LOW = 0.58
 RC_HIGH = 1.55
 
@@ -55,17 +79,15 @@ def centred_r(code):
 
 def span_case(rc_factor, end):
     name = "rc_%s_span_%s" % (str(rc_factor).replace(".", "p"), end)
-    parameters = {"R_OHM": rc_factor * 1e6}
-    parameters.update(SPAN[end])
-    return name, parameters
+    return name, dict(TYPICAL, R_OHM=rc_factor * 1e6, **SPAN[end])
 
 
 # Cases, each a name and its testbench parameters
-CASES = [("typical", {"SEQUENCE": "typical"}),
-         ("no_oscillation", {"SEQUENCE": "no_oscillation"}),
-         ("no_oscillation_damped", {"SEQUENCE": "no_oscillation", "DAMPED": 1})]
-CASES += [("code_%d" % code, {"R_OHM": centred_r(code)}) for code in (0, 12, 32, 50, 63)]
-CASES += [("below_range", {"R_OHM": centred_r(-3)}), ("above_range", {"R_OHM": centred_r(66)})]
+CASES = [("typical", dict(TYPICAL, SEQUENCE="typical")),
+         ("no_oscillation", dict(TYPICAL, SEQUENCE="no_oscillation")),
+         ("no_oscillation_damped", dict(TYPICAL, SEQUENCE="no_oscillation", DAMPED=1))]
+CASES += [("code_%d" % code, dict(TYPICAL, R_OHM=centred_r(code))) for code in (0, 12, 32, 50, 63)]
+CASES += [("below_range", dict(TYPICAL, R_OHM=centred_r(-3))), ("above_range", dict(TYPICAL, R_OHM=centred_r(66)))]
 CASES += [span_case(rc, end) for rc in (RC_LOW, RC_HIGH) for end in ("low", "high")]
 
 SUMMARY = re.compile(r"^logic_tb (\S+): (\d+) passed, (\d+) failed$")
@@ -151,7 +173,7 @@ def reset_test(folder):
 def calibration_case(folder, case, parameters, models):
     flags = dict(parameters, C_FIXED_F=C_FIXED_F, C_LSB_F=C_LSB_F)
     image = os.path.join(folder, "logic_tb_%s.vvp" % case)
-    run(["iverilog", "-g2012", "-s", "logic_tb", "-o", image] + parameter_flags(case, flags)
+    run(["iverilog", "-g2012", "-I", "benches", "-s", "logic_tb", "-o", image] + parameter_flags(case, flags)
         + [LOGIC] + models + [CALIBRATION_BENCH], folder, "logic_tb_%s.compile.log" % case)
     text = run(["vvp", "-n", image], folder, "logic_tb_%s.log" % case)
     failed, lines = case_result(text, case)
@@ -166,13 +188,7 @@ def calibration_case(folder, case, parameters, models):
 def model_settings(parameters):
     """The model's parameters for a case, as the testbench passes them."""
     settings = {"C_FIXED_F": C_FIXED_F, "C_LSB_F": C_LSB_F}
-    for name in ("R_OHM", "GBW_HZ"):
-        if name in parameters:
-            settings[name] = parameters[name]
-    if "SLEW_V_S" in parameters:
-        settings["SLEW_RISE_V_S"] = settings["SLEW_FALL_V_S"] = parameters["SLEW_V_S"]
-    if "CLAMP_KNEE_V" in parameters:
-        settings["CLAMP_KNEE_POS_V"] = settings["CLAMP_KNEE_NEG_V"] = parameters["CLAMP_KNEE_V"]
+    settings.update((name, value) for name, value in parameters.items() if name not in ("SEQUENCE", "DAMPED"))
     return settings
 
 

@@ -8,17 +8,12 @@ module logic_tb;
     // and repeat cases one after another, and "no_oscillation" a calibration
     // with the model's R_neg held off (and S_Q held on with DAMPED).
     // Model parameters come from benches/logic.py, which also times the
-    // model's own undamped loop to judge the found code. END_CODE is the code
-    // the search must stop at when 10 kHz lies beyond the range, else -1.
+    // model's own undamped loop to judge the found code.
     parameter string CASE = "typical";
     parameter string SEQUENCE = "typical";
     parameter bit    DAMPED = 1'b0;
-    parameter real   R_OHM = 1.0e6;
-    parameter real   C_FIXED_F = 9.9e-12;
-    parameter real   C_LSB_F = 0.28e-12;
-    parameter real   GBW_HZ = 1.45e6;
-    parameter real   SLEW_V_S = 0.5e6;
-    parameter real   CLAMP_KNEE_V = 0.30;
+
+    `include "model_parameters.svh"
 
     localparam real CLOCK_NS = 1000.0;
     localparam real RELEASE_NS = 50.0e3;
@@ -42,9 +37,7 @@ module logic_tb;
     biquad_cal dut (.*);
 
     biquad_model #(
-        .R_OHM(R_OHM), .C_FIXED_F(C_FIXED_F), .C_LSB_F(C_LSB_F), .GBW_HZ(GBW_HZ),
-        .SLEW_RISE_V_S(SLEW_V_S), .SLEW_FALL_V_S(SLEW_V_S),
-        .CLAMP_KNEE_POS_V(CLAMP_KNEE_V), .CLAMP_KNEE_NEG_V(CLAMP_KNEE_V)
+        `MODEL_PARAMETERS
     ) model (
         .vin(vcm), .trim(trim), .in_on(in_on), .q_on(model_q_on), .neg_on(model_neg_on),
         .cmp_en(cmp_en), .kick(kick), .vout(vout), .v2(v2), .vcm(vcm), .cmp(cmp));

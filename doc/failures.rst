@@ -42,6 +42,29 @@ PMOS 4 fingers                   0.2127                1.067
 None reaches 0.2 nA, so the budget stays unmet with its best figure of 0.211 nA. Q at fast_hot is
 5.03, so the row that the budget protects is met.
 
+Clamp knee read by construction
+-------------------------------
+The first clamp bench fed the clamp gates from ideal 100 nA replicas with sources 0.30 V from an
+ideal vcm, so its knee read 0.30 V whatever the bias cell did, and a divider tap moved by two units
+passed every row. The bench now drives the drawn clamp from the drawn bias cell inside the first
+integrator, with OTA1 holding the summing node, the trim array and its kit-cell drivers, R31, R12,
+RQ and the pin load. Its first drive, one 250 kohm unit, gave at most 1.45 uA at slow_cold, which
+left the positive side short of 0.39 V; four units in parallel reach it at every corner.
+
+Sink current short of the clamp at slow_cold (open)
+---------------------------------------------------
+In the clamp bench at slow_cold, OTA1 runs out of sink current when its clamp carries 0.65 uA at
+-0.345 V, with another 0.30 uA into R12 and RQ. Past that point the summing node leaves its virtual
+ground (by 52 mV when the capacitor reaches -0.39 V), so the integrator passes only 0.647 uA at
+0.39 V against the plan's 0.9 uA. The clamp itself is strong enough. With its summing node held at
+vcm, the model bench's sweep at slow_cold gives a knee of 0.289 V and 65.7 mV a decade up to 1 uA,
+so it passes 1 uA at 0.355 V.
+At tt the same limit is reached at -0.39 V with 1.30 uA, which still meets the budget. The class-AB
+output stage of the plan lets the sink follow the demand and is the fix. It is not built yet, so the
+clamp_current row stands in the pending list at slow_cold. In the filter at slow_cold an integrator
+sees at most about 0.4 uA of input (R31 with v3 at a rail), below the 0.65 uA at which the sink runs
+out.
+
 Clamp PMOS too narrow at fast_hot
 ---------------------------------
 At w = 4 um the PMOS clamp passed 0.9 uA by 0.39 V with only 3 % margin at fast_hot. It is now 6 um in two fingers, and the bias block's replica copies it.

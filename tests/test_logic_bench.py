@@ -1,3 +1,6 @@
+import os
+import re
+
 import pytest
 
 import logic
@@ -70,3 +73,17 @@ def test_case_parameters_reach_the_testbench():
     assert "-Plogic_tb.GBW_HZ=780000.0" in flags
     flags = logic.parameter_flags("typical", {"SEQUENCE": "typical"})
     assert flags == ['-Plogic_tb.CASE="typical"', '-Plogic_tb.SEQUENCE="typical"']
+
+
+def test_span_names_are_model_parameters():
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "model_parameters.svh")) as handle:
+        declared = set(re.findall(r"parameter real\s+(\w+)", handle.read()))
+    for parameters in [logic.TYPICAL] + list(logic.SPAN.values()):
+        assert set(parameters) <= declared
+
+
+def test_span_ends_bracket_the_typical_fit():
+    assert set(logic.SPAN["low"]) == set(logic.SPAN["high"]) == set(logic.TYPICAL)
+    for name, typical in logic.TYPICAL.items():
+        assert logic.SPAN["low"][name] <= typical <= logic.SPAN["high"][name], name
+    assert logic.SPAN["low"]["GBW_HZ"] < logic.SPAN["high"]["GBW_HZ"]

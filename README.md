@@ -51,7 +51,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-24 (`.ci/run` on
 | phase margin of the drawn amplifier in each of its loops | at least 55 deg | 65.9 deg | amplifier_loop.pm_deg |
 | bias start-up, extracted | at most 50 us | 27.0 us | startup.settle_us |
 
-The stretch row of 9 uA is met. The pending list (signoff/pending) holds two rows. The clamp leakage budget of the plan is out of reach after six recorded attempts (0.211 nA at 0.10 V and 85 C against 0.2 nA). The planted fault of a clamp replica tied to vdd is caught by our own knee check, because with that fault the filter has no resonance to trim on, so the benches refuse to measure, and signoff counts a refusal as no catch; its row is kept open with a reason that starts with 'tool:'. The filter has no memory, so the specification's memory pattern test does not apply.
+The stretch row of 9 uA is met. The pending list (signoff/pending) holds two rows, both from the clamp bench, which runs the clamp in the first integrator with the bias cell. The clamp leakage budget of the plan is out of reach after six recorded attempts (0.213 nA at 0.10 V and 85 C against 0.2 nA). At slow_cold the first amplifier runs out of sink current when its clamp carries 0.65 uA, so the integrator passes 0.647 uA at 0.39 V against the plan's 0.9 uA. That row waits for the class-AB output stage of the plan. The filter has no memory, so the specification's memory pattern test does not apply.
 
 ## Ports
 
