@@ -8,15 +8,15 @@ out=${1:?usage: hazard_calibration.sh FOLDER}
 mkdir -p "$out/calibration"
 
 # Without the clamps the run stopped with 'timestep too small' on trapezoidal
-# integration, with or without KLU. Gear with rshunt=1e12 finishes it.
-sed -e 's/^\.options reltol=1e-3 xtrtol=7 klu method=trap$/.options reltol=1e-3 xtrtol=7 rshunt=1e12/' \
-    -e "s#\"cells/biquad_core.spice\"#\"$PWD/$out/variants/biquad_core_unclamped.spice\"#" \
+# integration, with or without KLU. The configuration's gear with rshunt=1e12
+# finishes it.
+sed -e "s#\"cells/biquad_core.spice\"#\"$PWD/$out/variants/biquad_core_unclamped.spice\"#" \
     -e "s#sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))#sys.path.insert(0, os.path.join(os.getcwd(), \"benches\"))#" \
     benches/calibration.py > "$out/calibration/calibration_unclamped.py"
 grep -q "biquad_core_unclamped.spice" "$out/calibration/calibration_unclamped.py"
-grep -q "^\.options reltol=1e-3 xtrtol=7 rshunt=1e12$" "$out/calibration/calibration_unclamped.py"
 sed -e "s#^command = \"python3 benches/calibration.py\"#command = \"python3 $PWD/$out/calibration/calibration_unclamped.py\"#" \
     signoff/biquad.toml > "$out/calibration/unclamped.toml"
 grep -q "calibration_unclamped.py" "$out/calibration/unclamped.toml"
-signoff sim "$out/calibration/unclamped.toml" calibration --corner tt -j 1 --out "$out/calibration/run" | tee "$out/calibration.txt"
+CALIBRATION_OPTIONS=".options reltol=1e-3 xtrtol=7 rshunt=1e12" \
+  signoff sim "$out/calibration/unclamped.toml" calibration --corner tt -j 1 --out "$out/calibration/run" | tee "$out/calibration.txt"
 
