@@ -41,9 +41,17 @@ check: rtl build/rtl/biquad_cal_tb.vvp rules
 	vvp -n build/rtl/biquad_cal_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the
+# filter's calibration transients set the time and the core's checks fit
+# beside them.
 signoff: rtl layout
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
