@@ -15,7 +15,7 @@ FIGURES = [("trim_code", "", 0), ("f0_khz", "kHz", 0.005), ("settle_ms", "ms", 0
 
 
 def run_figures(folder):
-    """Printed figures and ngspice's analysis time of one run folder."""
+    """Printed figures and the transient's wall time of one run folder."""
     logs = glob.glob(os.path.join(folder, "spec", "calibration", "*", "command.log"))
     if len(logs) != 1:
         raise simulate.SimulationError("%d command logs under %s, expected one" % (len(logs), folder))
@@ -25,11 +25,11 @@ def run_figures(folder):
     if missing:
         raise simulate.SimulationError("%s printed no %s" % (logs[0], ", ".join(missing)))
     figures = {name: found[name][-1] for name, _, _ in FIGURES}
-    with open(os.path.join(os.path.dirname(logs[0]), "calibration_tran.log")) as handle:
-        times = simulate.figures(handle.read().replace("Total analysis time (seconds)", "analysis_s"))
-    if "analysis_s" not in times:
-        raise simulate.SimulationError("no analysis time in the transient log of %s" % folder)
-    figures["analysis_s"] = times["analysis_s"][-1]
+
+    # Transient's wall time, from writing its deck to writing its data
+    run = os.path.dirname(logs[0])
+    figures["wall_s"] = (os.path.getmtime(os.path.join(run, "calibration_tran.txt"))
+                         - os.path.getmtime(os.path.join(run, "calibration_tran.sp")))
     return figures
 
 
@@ -52,8 +52,8 @@ def main(out):
             print("%s: no comparison, %s" % (corner, error))
             every = False
             continue
-        print("%s: analysis %.0f s with the deck's settings, %.0f s with the configuration's"
-              % (corner, deck["analysis_s"], configuration["analysis_s"]))
+        print("%s: transient %.0f min with the deck's settings, %.0f min with the configuration's"
+              % (corner, deck["wall_s"] / 60, configuration["wall_s"] / 60))
         for name, unit, ours, theirs, difference, agrees in compare(deck, configuration):
             print("  %-10s %10.4f %10.4f %+9.4f %-3s %s" % (name, ours, theirs, difference, unit,
                                                               "agrees" if agrees else "DIFFERS"))
