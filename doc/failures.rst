@@ -182,3 +182,84 @@ The calibration deck's trapezoidal integration with KLU, which the extracted cor
 Calibration transient spent half its time after cal_done
 --------------------------------------------------------
 The calibration bench took 30 to 37 minutes a corner on one thread in CI. ngspice's own counters (rusage) and a profile of a tt run showed where. While the clock runs, every edge costs about 19 time points: six inside the 5 ns edge and twelve more while the step grows back from about 0.1 ns, because ngspice cuts the step at each of the pulse's breakpoints. That makes about 38 points and 190 Newton iterations a clock period, and 55 % of the time goes to the PSP103 model of about 320 transistors, of which 144 are kit cells. After cal_done the clock was held at 0 V by a multiplier, but its pulse source went on placing breakpoints every half period, so an idle filter still took 29 points a microsecond (198 s a millisecond of simulated time, against 8 s with a quiet source). The deck now empties the pulse when cal_done rises. The calibration sequence is also shorter (start step of 64 clocks, and the nearest step times the lower code only when the search kept no bit), and the tone record is 0.5 ms, taken 1.2 ms after the tone starts.
+
+Supply current stretch with the logic's leakage
+-----------------------------------------------
+Once the calibration bench added the logic's leakage, the filter missed the 9 uA stretch row at tt. The run at commit 2947f7e (calibration bench, tt, extracted amplifiers, clamps and bias, code 21) gave 8.988 uA for the analog supply and 0.0984 uA for the logic, 9.087 uA in all.
+
+We split the analog current by branch with scripts/supply_breakdown.py. It runs the core from that run's netlists with the controls held as the logic leaves them after cal_done (code 21, S_in and S_Q closed, S_neg open, comparator disabled, clock at 0 V), and reads every device terminal on a rail through its own 0 V source over the last 0.3 ms of a 1.5 ms transient. The total came to 8.989 uA against the bench's 8.988 uA.
+
+=================================================  ============  ============
+branch                                             each (uA)     total (uA)
+=================================================  ============  ============
+amplifier second stage (xm6 against nine xm7)      2.244         6.731
+amplifier first stage (xm3, xm4)                   0.419         1.256
+amplifier cascode diode (xmpb, xmd)                0.0235        0.070
+amplifier cascode-bias string (xmpd, xm10)         0.0234        0.070
+bias vbn output (xpvbn, xnvbn)                                   0.200
+bias core, diode side (xpdiode, xnmirror)                        0.098
+bias core, wide side (xrcell, xpwide, xndiode)                   0.095
+NMOS clamp replica (feeds, xnreplica)                            0.099
+PMOS clamp replica (xpreplica, xnsink)                           0.096
+vcm divider                                                      0.270
+start-up segment and start-up pair                               0.0006
+comparator, disabled                                             0.0001
+kit cells (17 drivers, comparator buffer, 21 top)                0.0034
+remainder (junctions)                                            0.00003
+logic leakage (Liberty estimate, 765 cells)                      0.098
+=================================================  ============  ============
+
+Three quarters of the current flows in the amplifiers' sinks. Their rest current is 25 % above nine diode units because of DIBL at 0.6 V (see Sink current above its count). The comparator, the switch drivers and the kit cells together draw under 4 nA, so only the drawn cells and the logic are left to win. In the logic the 73 flip-flops carry 31 % of the leakage and the 20 clock buffers (sg13g2_buf_8) 12 %. A clock tree of sg13g2_buf_2 (CTS_BUF_LIST) gave 0.0898 uA in the leakage estimate (benches/logic_leakage.py at tt), which is 9 nA less and was not pursued.
+
+Three attempts were made. None of them is committed.
+
+1. Sink units at l = 4 um. Longer units cut the DIBL, but their threshold is lower and the current falls with length differently at each corner, so the count was set to hold the sink at tt. Thirteen 1u/4u units were run against the nine 1u/2u units (ota_open_loop and ota_drive at tt, slow_cold and fast_hot, schematic, commit 2947f7e with cells/ota.spice changed).
+
+   ================================  =========  ===========  ==============
+   figure                            corner     nine 1u/2u   thirteen 1u/4u
+   ================================  =========  ===========  ==============
+   amplifier supply (uA)             tt         2.710        2.670
+   sink at vcm - 0.40 V (uA)         slow_cold  0.939        1.239
+   sink at vcm - 0.40 V (uA)         tt         1.740        1.817
+   sink at vcm - 0.40 V (uA)         fast_hot   3.421        3.028
+   open-loop gain (dB)               fast_hot   71.22        70.92
+   phase margin (deg)                fast_hot   67.8         65.1
+   ================================  =========  ===========  ==============
+
+   The three amplifiers would save 0.12 uA, about 8.97 uA in all. Dropped, because the sink falls 11 % at fast_hot and the gain keeps only 0.9 dB of margin there, for too small a saving. Nine units at l = 3, 4 and 6 um gave less sink current at every corner, falling fastest at fast_hot. No layout was drawn and no calibration was run.
+
+2. vcm divider at twice the resistance with the replica currents as they are. The replica currents then pull the taps twice as far, and with the taps left at 11 and 41 of 52 the knee fell to 0.254 V at tt. Fifty units of 142 kohm with taps at 9, 25 and 41 brought it back to 0.298 to 0.302 V at tt (clamp_dc, schematic, commit 2947f7e with cells/bias.spice changed). The core's operating point with that bias and the extracted amplifiers and clamps drew 8.851 uA (scripts/supply_breakdown.py at tt), 8.949 uA with the logic.
+
+   ================================  =========  ===============  ==============
+   figure                            corner     52 of 71 kohm    50 of 142 kohm
+   ================================  =========  ===============  ==============
+   clamp knee (V)                    fast_hot   0.292 to 0.300   0.287 to 0.294
+   clamp knee (V)                    slow_cold  0.289            0.293
+   clamp leakage at 0.10 V (nA)      fast_hot   0.213            0.254
+   clamp current at 0.39 V (uA)      slow_cold  0.647            0.641
+   vcm noise (uVrms)                 tt         26.6             35.0
+   ================================  =========  ===============  ==============
+
+   Dropped, because the larger pull spreads the knee further over the corners, so both open clamp rows get worse, and 8.95 uA would miss 8.9 uA as well. No layout was drawn and no calibration was run.
+
+3. vcm divider at twice the resistance with half the replica currents, which keeps the pull on the taps. The second stack of each replica feed and sink was taken out (the PMOS stack is kept in the layout with its gates on vdd), so each replica runs at 0.05 uA. The divider became 104 units of 1u/48.2u with taps at 24, 52 and 80, and the start-up segment 20 units of 0.5u/138.6u to keep its ratio to the divider. The unit length was set on the schematic so that the clamp current at fast_hot stayed at its old value. The bias cell was drawn again (143.2 by 158.6 um, from 124.0 by 158.6 um) and signoff/core.toml passed DRC, LVS and its spec rows. The bias_no_ties fault was still caught, with 10 LU.b violations rather than 12, because one sink row is gone. All figures below are from the extracted core on commit 2947f7e with the change in the working tree.
+
+   ================================  =========  ==========  ==========
+   figure                            corner     2947f7e     attempt 3
+   ================================  =========  ==========  ==========
+   supply, idd_ua (uA)               tt         9.087       8.860
+   analog supply (uA)                tt         8.988       8.761
+   trim code                         tt         21          20
+   f0 after calibration (kHz)        tt         9.995       10.174
+   passband gain (dB)                tt         0.023       -0.153
+   calibration settle (ms)           tt         2.527       2.520
+   bias settling, 10 us ramp (us)    slow_cold  26.9        43.8
+   bias settling, 10 us ramp (us)    tt         27.0        33.1
+   clamp current at 0.39 V (uA)      fast_hot   1.06        1.066
+   clamp current at 0.39 V (uA)      slow_cold  0.647       0.652
+   clamp leakage at 0.10 V (nA)      fast_hot   0.213       0.2145
+   ================================  =========  ==========  ==========
+
+   The calibration figures are from the calibration bench at tt (build runs named idd_base and idd_att3), the settling times from the startup bench in the core's sign-off run, and the clamp figures from clamp_dc. The 2947f7e settling and clamp figures are those recorded in Bias start-up slower with the longer divider and in the open clamp rows. The row was won with 0.14 uA to spare, but the start-up at slow_cold kept only 6 us of its 50 us row, against 23 us before, and the calibration ended one code lower with f0 1.7 % high, 0.13 kHz inside its row. On the schematic at slow_cold the start-up took 19.4 us against 13.6 us, and 16.6 us with the divider change alone, so the longer divider is most of it. Dropped, because those margins fell. Noise, ac and stability were not run.
+
+The row stays missed at 9.087 uA. Attempt 3 shows that the divider and the replicas can give back 0.23 uA. It would need a faster start-up with the longer divider, and calibration runs at every corner to find why the search ended on another code.
