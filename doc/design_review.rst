@@ -44,7 +44,7 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - moderate
      - A trial ends as soon as its count reaches 200. The bench's ramp and reset release are stated.
      - calibration.settle_ms at every corner, and a run with a 1 ms ramp
-     - Met. 3.01 ms at tt and slow_cold, 3.15 ms at fast_hot. The 1 ms ramp run has not been made.
+     - Met. 2.53 ms at tt, 2.87 ms at slow_cold and 2.70 ms at fast_hot with the 20 us ramp (calibration runs of ``make settings``, extracted core). With a 1 ms ramp at fast_hot, rst_n released 50 us after vdd passes 90 % and the time counted from the start of the ramp, it takes 3.58 ms (``make ramp``, extracted core), so no row was added for it.
    * - 6
      - A clock that stops during start or search leaves the loop undamped.
      - moderate
@@ -90,9 +90,9 @@ Results come from the schematic unless a row names another run. Rows with a figu
    * - 13
      - The nearest step compared a count that the trial rule had cut off at 200. With an ideal code of 5.1 the upper code looked exact and won, 2.2 % low, and a search ending at code 0 had no count at all.
      - serious
-     - The nearest step measures the code and the code plus one afresh, each over two full periods without the stop, with the upper code limited to 63.
-     - the logic's Icarus testbench
-     - Fixed. The testbench passes with ideal codes of 13.7, 40.3, 31.7, 32.3 and 7.5, and at both ends of the range.
+     - The nearest step keeps the count of the last trial that kept a bit, which ended within 200 clocks and so was never cut off, and times the code plus one afresh over two full periods without the stop, with the upper code limited to 63. Only a search that kept no bit times code 0 afresh as well.
+     - the logic's Icarus testbench, and the logic bench
+     - Fixed. The testbench passes with ideal codes of 13.7, 40.3, 31.7, 32.3 and 7.5, and at both ends of the range, with 7 trials for a typical search and 8 below the range.
    * - 14
      - A source connected between vcm and vin returns its signal current through the vcm divider, so vcm moves with the signal and the gain reads about 1.3 dB high.
      - moderate
@@ -164,10 +164,76 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - note
      - Our own check of the clamp knees on the schematic bias and clamp (make knee, in make check) is the fault's command. The row it should fail stays open in the pending list.
      - the fault clamp_replica_vdd, and a probe configuration run of 2026-12-24 that tried spec:q
-     - The knee check catches the fault (knees of 0.5 mV against 0.28 to 0.32 V), and the model bench on the fault's copy fits knees of 2 mV against 0.30 V.
+     - Replaced by row 29. That fault and our own knee check (make knee) are gone.
    * - 26
      - The calibration deck's trapezoidal integration with KLU, which the extracted core needs, stopped with 'timestep too small' on the schematic netlist at slow_cold and fast_hot.
      - minor
      - None in the deck, because the sign-off runs the extracted core, where it finishes at every corner. The datasheet's schematic figures at those corners come from copies of the deck on gear (slow_cold) and on trapezoidal integration with rshunt and without KLU (fast_hot).
      - the schematic runs named in the datasheet
      - Recorded in the failure log.
+   * - 27
+     - clamp_dc drove the clamp's gates from ideal 100 nA sources and an ideal 0.30 V offset, so its knee read 0.30 V by construction and could not see the bias cell, and no row named it, so CI never ran it. A divider tap moved by two units or a doubled replica feed passed every row.
+     - serious
+     - The clamp bench runs the drawn clamp in the first integrator, with OTA1 holding the summing node, the trim array and its kit-cell drivers, R31, R12, RQ and the pin load, and the gates fed by the drawn bias cell. It reads the current at the summing-node pin. Project rows at every corner: knee of each side within 0.28 to 0.32 V, at least 0.9 uA by 0.39 V, and at fast_hot at most 0.2 nA at 0.10 V and 1 nS at rest.
+     - clamp_dc.clamp_knee_v, clamp_i_039_ua, clamp_i_010_na and clamp_g0_ns
+     - @@CLAMP
+   * - 28
+     - The undamped loop's amplitude on its clamps, which the model bench prints at codes 0 and 63, was not judged.
+     - moderate
+     - A project row at every corner, at most 0.33 V.
+     - model.amplitude_transistor_v
+     - @@AMPLITUDE
+   * - 29
+     - The planted clamp fault (row 25) killed the resonance, so the benches refused to measure and signoff counted no catch.
+     - moderate
+     - The fault is a slip a designer could make: the NMOS clamp replica takes its source from the divider three units below its tap (8 of 52 units instead of 11), in the schematic and in the drawing.
+     - the fault clamp_replica_tap (spec:clamp_knee), and the model bench on the fault's copy at tt
+     - @@FAULTCLAMP The model bench on the fault's copy (``signoff sim signoff/biquad.toml model --corner tt``, extracted core) fits a negative knee of 0.362 V against 0.297 V on the design.
+   * - 30
+     - The block benches (ota_open_loop, ota_drive, ota_noise, clamp_dc, bias_noise, comparator, trim_switch) never ran in CI, although rows 2, 3, 7 and 10 rest on their figures.
+     - moderate
+     - Project rows at every corner for Ron x C of the series switch (at most 10 ns), the amplifier's gain (at least 70 dB), GBW times the RC factor (1.0 to 1.5 MHz), slew (at least 0.15 V/us), gain at vcm +- 0.40 V (at least 60 dB), sink and source drive over the clamped load (at least 1.3), and the comparator's hysteresis (2 to 20 mV) and delay (at most 1 us). ota_noise and bias_noise have no row, because output_noise judges the amplifiers' and vcm's noise in place, as signoff/biquad.toml says.
+     - trim_switch.ron_c_ns, ota_open_loop, ota_drive and comparator figures
+     - @@BLOCKS
+   * - 31
+     - The amplifier_loop deck built its code-63 integrator from bare MIM squares with a junction capacitance typed in from tt.
+     - minor
+     - The deck instantiates trim_array with its kit-cell drivers at codes 0 and 63.
+     - amplifier_loop.pm_deg in signoff/core.toml
+     - @@AMPLOOP
+   * - 32
+     - startup.sp judged settling against its own last sample, with a final current above 10 nA as the only absolute check, so a start-up pair that never let go would pass. Its load left out the amplifiers' cascode-bias stacks, drew the clamp PMOS gates at 4 um in one finger, and held the mirror drains on an ideal vdd/2 that was at full value while the supply was at 0.
+     - serious
+     - The bench starts the whole core from one supply ramp, with the logic's reset levels. Project rows at both ramps and every corner: final bias current within 1 % of the operating point solved with nodesets at the running state, and at most 2 nA left in the start-up pair. The locked bias_startup row is unchanged.
+     - startup.bias_final_error_pct and startup.startup_release_na, and the fault startup_never_released (sense device's gate on vss)
+     - @@STARTUP
+   * - 33
+     - idd came from a bench whose logic is an Icarus model, so the routed logic drew nothing.
+     - moderate
+     - The calibration bench runs the logic through the flow to its clock tree, reads its leakage with OpenSTA's report_power at the kit's Liberty nearest the corner, and adds it to idd, printed apart as logic_leakage_ua with a note that it is an estimate. At fast_hot the nearest Liberty is at -40 C, so the estimate is low there, as the note says.
+     - calibration.idd_ua, calibration.logic_leakage_ua
+     - @@IDD
+   * - 34
+     - The calibration bench overrode the configuration's reltol=1e-4 and gear with reltol=1e-3, trapezoidal integration and KLU, compared over the first 60 us only.
+     - moderate
+     - One whole run at each corner with the deck's settings and one with the configuration's, compared on trim_code, f0, settle_ms, gain_db and idd_ua.
+     - ``make settings``, with scripts/calibration_compare.py
+     - @@SETTINGS
+   * - 35
+     - The logic bench typed in the span of GBW, slew, knee and RC from an old model-bench run and left the model's other parameters at their defaults (I_SINK_A 1.8 uA where 1.23 uA is fitted at slow_cold, a comparator delay of 0.5 us where 0.23 us is fitted).
+     - moderate
+     - Every fitted parameter takes the tt fit as its typical value and a span a little beyond the three corners' fits of the model bench at commit fbb2774, named in benches/logic.py.
+     - the logic bench, and tests/test_logic_bench.py
+     - @@LOGIC
+   * - 36
+     - CI took 53 minutes in a landing run and 34 in a clean-clone run on 8 cores, set by the three calibration transients of 30 to 37 minutes each.
+     - moderate
+     - ngspice's counters and a profile showed about 19 time points at each clock edge and an idle filter after cal_done still at 29 points a microsecond, because the held clock's pulse kept its breakpoints. The deck empties the pulse at cal_done, the sequence is shorter (start step of 64 clocks, the nearest step reuses the last kept count, a tone record of 0.5 ms), and the two sign-off configurations run side by side.
+     - the clean-clone CI run's own time on 8 cores and on two
+     - @@CITIME
+   * - 37
+     - With the shorter sequence the deck's trapezoidal integration with KLU stopped with 'timestep too small' at 0.504 ms at slow_cold.
+     - moderate
+     - The deck adds rshunt=1e12, which adds about 1 nA to idd.
+     - calibration at slow_cold
+     - @@RSHUNT

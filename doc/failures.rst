@@ -263,3 +263,7 @@ Three attempts were made. None of them is committed.
    The calibration figures are from the calibration bench at tt (build runs named idd_base and idd_att3), the settling times from the startup bench in the core's sign-off run, and the clamp figures from clamp_dc. The 2947f7e settling and clamp figures are those recorded in Bias start-up slower with the longer divider and in the open clamp rows. The row was won with 0.14 uA to spare, but the start-up at slow_cold kept only 6 us of its 50 us row, against 23 us before, and the calibration ended one code lower with f0 1.7 % high, 0.13 kHz inside its row. On the schematic at slow_cold the start-up took 19.4 us against 13.6 us, and 16.6 us with the divider change alone, so the longer divider is most of it. Dropped, because those margins fell. Noise, ac and stability were not run.
 
 The row stays missed at 9.087 uA. Attempt 3 shows that the divider and the replicas can give back 0.23 uA. It would need a faster start-up with the longer divider, and calibration runs at every corner to find why the search ended on another code.
+
+Calibration stopped at slow_cold on the shorter sequence
+--------------------------------------------------------
+With the start step of 64 clocks and the release 50 us after 90 % of the ramp, the deck's trapezoidal integration with KLU stopped with 'timestep too small' at 0.504 ms at slow_cold (`make settings`, extracted core). Three copies of the deck were run at slow_cold with CALIBRATION_OPTIONS. Trapezoidal integration with the Sparse solver stopped at 1.574 ms at node vsrc. Gear integration with KLU finished in 41 minutes (code 1, f0 10.065 kHz, settle 2.873 ms). Trapezoidal integration with KLU and rshunt=1e12 finished in 17.5 minutes on one thread (code 1, f0 10.065 kHz, settle 2.872 ms). The deck now sets rshunt=1e12, which puts 1 Tohm from every node to ground and adds about 1 nA to idd.
