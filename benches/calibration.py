@@ -39,12 +39,12 @@ FIRST_PERIOD = 100e-6
 # Simulator settings
 # SPICE's own default tolerances, trapezoidal integration and KLU. XSPICE
 # lowers trtol to 1 once a digital device is present, which with the clock's
-# edges made this run about 2.5 times longer. With the extracted core, gear
-# stopped with 'timestep too small' as the comparator toggled, and at
-# slow_cold so did trapezoidal integration until rshunt gave every node
-# 1 Tohm to ground, which adds about 1 nA to idd. A comparison run may set
-# CALIBRATION_OPTIONS to other settings, or to nothing for the
-# configuration's own.
+# edges made this run about 2.5 times longer. At slow_cold trapezoidal
+# integration stopped with 'timestep too small' until rshunt gave every node
+# 1 Tohm to ground, which adds about 1 nA to idd. The configuration's gear
+# and reltol=1e-4 give the same figures at every corner in about five times
+# the time (make settings). A comparison run may set CALIBRATION_OPTIONS to
+# other settings, or to nothing for the configuration's own.
 DECK_OPTIONS = ".options reltol=1e-3 xtrtol=7 klu method=trap rshunt=1e12"
 
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

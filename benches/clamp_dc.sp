@@ -88,14 +88,17 @@ save v(vout) v(n1) i(vsense)
 op
 let low = v(n1) - 0.03
 let high = v(n1) + 0.03
-let near_low = v(n1) - 0.15m
-let near_high = v(n1) + 0.15m
+let near_low = v(n1) - 0.5m
+let near_high = v(n1) + 0.5m
 set rest = "$&v(n1)"
 set low = "$&low"
 set high = "$&high"
 
 * Rest conductance
-* A step of 1 uV moves the capacitor voltage by about 80 uV here.
+* A step of 1 uV moves the capacitor voltage by about 80 uV here. The window
+* spans about 40 mV each way, because rest sits off zero by the first
+* amplifier's offset times RQ/R31 (11 mV at fast_hot with the replica on a
+* wrong tap).
 dc vdrive $&near_low $&near_high 1u
 let vclamp = v(vout) - v(n1)
 let iclamp = i(vsense)

@@ -44,7 +44,7 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - moderate
      - A trial ends as soon as its count reaches 200. The bench's ramp and reset release are stated.
      - calibration.settle_ms at every corner, and a run with a 1 ms ramp
-     - Met. 2.53 ms at tt, 2.87 ms at slow_cold and 2.70 ms at fast_hot with the 20 us ramp (calibration runs of ``make settings``, extracted core). With a 1 ms ramp at fast_hot, rst_n released 50 us after vdd passes 90 % and the time counted from the start of the ramp, it takes 3.58 ms (``make ramp``, extracted core), so no row was added for it.
+     - Met. 2.53 ms at tt, 2.87 ms at slow_cold and 2.70 ms at fast_hot with the 20 us ramp (the deck's runs of ``make settings`` on commit ff164f8, extracted core). With a 1 ms ramp at fast_hot, rst_n released 50 us after vdd passes 90 % and the time counted from the start of the ramp, it takes 3.58 ms (``make ramp`` of 2026-12-24 on commit 2947f7e, extracted core), so no row was added for it.
    * - 6
      - A clock that stops during start or search leaves the loop undamped.
      - moderate
@@ -218,7 +218,7 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - moderate
      - One whole run at each corner with the deck's settings and one with the configuration's, compared on trim_code, f0, settle_ms, gain_db and idd_ua.
      - ``make settings``, with scripts/calibration_compare.py
-     - @@SETTINGS
+     - Agreed at every corner (``make settings`` of 2026-12-24 and 2026-12-25, extracted core: the configuration's runs on commit 2947f7e, the deck's on ff164f8): the same code, f0 within 0.0001 kHz, settle_ms within 0.001 ms, gain_db within 0.004 dB and idd_ua within 0.002 uA. The deck's settings took 16 to 18 minutes a corner on one thread and the configuration's 78 to 91, so the deck keeps its own.
    * - 35
      - The logic bench typed in the span of GBW, slew, knee and RC from an old model-bench run and left the model's other parameters at their defaults (I_SINK_A 1.8 uA where 1.23 uA is fitted at slow_cold, a comparator delay of 0.5 us where 0.23 us is fitted).
      - moderate

@@ -267,3 +267,7 @@ The row stays missed at 9.087 uA. Attempt 3 shows that the divider and the repli
 Calibration stopped at slow_cold on the shorter sequence
 --------------------------------------------------------
 With the start step of 64 clocks and the release 50 us after 90 % of the ramp, the deck's trapezoidal integration with KLU stopped with 'timestep too small' at 0.504 ms at slow_cold (`make settings`, extracted core). Three copies of the deck were run at slow_cold with CALIBRATION_OPTIONS. Trapezoidal integration with the Sparse solver stopped at 1.574 ms at node vsrc. Gear integration with KLU finished in 41 minutes (code 1, f0 10.065 kHz, settle 2.873 ms). Trapezoidal integration with KLU and rshunt=1e12 finished in 17.5 minutes on one thread (code 1, f0 10.065 kHz, settle 2.872 ms). The deck now sets rshunt=1e12, which puts 1 Tohm from every node to ground and adds about 1 nA to idd.
+
+Clamp bench refused under the clamp fault at fast_hot
+-----------------------------------------------------
+In the first CI run with the clamp fault (replica on the wrong divider tap), clamp_dc measured knees of 0.362 V at tt and 0.348 V at slow_cold but stopped at fast_hot, because its sweep for the rest conductance did not reach +1 mV across the capacitor. Rest sat at -11 mV there, the first amplifier's offset times RQ/R31, while the sweep spanned only 12 mV each way. A refusal at one corner counts as no catch. The sweep now spans about 40 mV each way, and the fault's copy gives a knee of 0.363 V at fast_hot (signoff sim of clamp_dc on the patched copy). The design's own figures did not move.
