@@ -43,11 +43,13 @@ check: rtl build/rtl/biquad_cal_tb.vvp rules
 
 # The configurations run side by side, each into its own log, because the
 # filter's calibration transients set the time and the core's checks fit
-# beside them.
+# beside them. nproc counts only the cores that taskset leaves to the run.
+JOBS ?= $(shell nproc)
+
 signoff: rtl layout
 	@mkdir -p build/logs; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j $(JOBS) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIGNOFF_CONFIGS); do \

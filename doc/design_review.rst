@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added rows 12 to 14. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands.
+The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added rows 12 to 14. Rows 27 to 37 come from a later reading of the benches, which found figures that no row judged and checks that could not fail on a broken circuit. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands.
 
-Results come from the schematic unless a row names another run. Rows with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session.
+Results come from the schematic unless a row names another run. Rows 1 to 26 with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session. Row 4 and rows 27 to 37 are from the clean-clone CI run of 2026-12-25 on commit @@COMMIT, with the amplifiers, clamps and bias extracted, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - serious
      - The kick line is held high from reset and falls once. A trial that times out kicks again and repeats once before it clears the bit and sets cal_err.
      - calibration.trial1_v2_mv and calibration.cal_err, and the logic's Icarus testbench
-     - Met. v2 reaches 112 mV in the first period of trial 1 at tt and 46 mV at slow_cold, and cal_err stays low at every corner.
+     - Met. v2 reaches 68 mV in the first period of trial 1 at tt, 51 mV at slow_cold and 52 mV at fast_hot, and cal_err stays low at every corner.
    * - 5
      - At slow_cold, trials of a wait plus two full periods left 0.3 ms of margin.
      - moderate
@@ -176,43 +176,43 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - serious
      - The clamp bench runs the drawn clamp in the first integrator, with OTA1 holding the summing node, the trim array and its kit-cell drivers, R31, R12, RQ and the pin load, and the gates fed by the drawn bias cell. It reads the current at the summing-node pin. Project rows at every corner: knee of each side within 0.28 to 0.32 V, at least 0.9 uA by 0.39 V, and at fast_hot at most 0.2 nA at 0.10 V and 1 nS at rest.
      - clamp_dc.clamp_knee_v, clamp_i_039_ua, clamp_i_010_na and clamp_g0_ns
-     - @@CLAMP
+     - Knees of 0.289 to 0.301 V over the corners, 0.024 to 0.564 nS at rest, and 1.30 uA at tt and 1.06 uA at fast_hot by 0.39 V. Two rows stand open in the pending list. At slow_cold the integrator passes only 0.647 uA at 0.39 V, because OTA1 runs out of sink current once its clamp carries 0.65 uA, and the class-AB output stage of the plan is the fix (failure log, Sink current short of the clamp at slow_cold). At fast_hot the clamp passes 0.213 nA at 0.10 V against 0.2 nA, out of reach after six recorded attempts.
    * - 28
      - The undamped loop's amplitude on its clamps, which the model bench prints at codes 0 and 63, was not judged.
      - moderate
      - A project row at every corner, at most 0.33 V.
      - model.amplitude_transistor_v
-     - @@AMPLITUDE
+     - Met. 0.251 to 0.264 V over the corners and both codes.
    * - 29
      - The planted clamp fault (row 25) killed the resonance, so the benches refused to measure and signoff counted no catch.
      - moderate
      - The fault is a slip a designer could make: the NMOS clamp replica takes its source from the divider three units below its tap (8 of 52 units instead of 11), in the schematic and in the drawing.
      - the fault clamp_replica_tap (spec:clamp_knee), and the model bench on the fault's copy at tt
-     - @@FAULTCLAMP The model bench on the fault's copy (``signoff sim signoff/biquad.toml model --corner tt``, extracted core) fits a negative knee of 0.362 V against 0.297 V on the design.
+     - Caught by clamp_knee with a figure at every corner: the negative knee moves to 0.362 V at tt, 0.348 V at slow_cold and 0.363 V at fast_hot. The clamp bench first refused at fast_hot under the fault, because its sweep for the rest conductance was too narrow (failure log), and now spans 40 mV each way. The model bench on the fault's copy (``signoff sim signoff/biquad.toml model --corner tt``, extracted core) fits a negative knee of 0.362 V against 0.297 V on the design.
    * - 30
      - The block benches (ota_open_loop, ota_drive, ota_noise, clamp_dc, bias_noise, comparator, trim_switch) never ran in CI, although rows 2, 3, 7 and 10 rest on their figures.
      - moderate
      - Project rows at every corner for Ron x C of the series switch (at most 10 ns), the amplifier's gain (at least 70 dB), GBW times the RC factor (1.0 to 1.5 MHz), slew (at least 0.15 V/us), gain at vcm +- 0.40 V (at least 60 dB), sink and source drive over the clamped load (at least 1.3), and the comparator's hysteresis (2 to 20 mV) and delay (at most 1 us). ota_noise and bias_noise have no row, because output_noise judges the amplifiers' and vcm's noise in place, as signoff/biquad.toml says.
      - trim_switch.ron_c_ns, ota_open_loop, ota_drive and comparator figures
-     - @@BLOCKS
+     - Met at every corner. Ron x C is at most 5.03 ns, the gain at least 71.1 dB, GBW times the RC factor 1.26 to 1.40 MHz, slew at least 0.280 V/us (slow_cold), the gain at vcm +- 0.40 V at least 66.3 dB, the sink drive at least 1.36 (slow_cold) and the source drive at least 114. The comparator's hysteresis is 6.4 to 7.4 mV and its delay at most 0.84 us.
    * - 31
      - The amplifier_loop deck built its code-63 integrator from bare MIM squares with a junction capacitance typed in from tt.
      - minor
      - The deck instantiates trim_array with its kit-cell drivers at codes 0 and 63.
      - amplifier_loop.pm_deg in signoff/core.toml
-     - @@AMPLOOP
+     - Met. The drawn amplifier's phase margin in its loops is 64.3 to 83.1 degrees over the corners.
    * - 32
      - startup.sp judged settling against its own last sample, with a final current above 10 nA as the only absolute check, so a start-up pair that never let go would pass. Its load left out the amplifiers' cascode-bias stacks, drew the clamp PMOS gates at 4 um in one finger, and held the mirror drains on an ideal vdd/2 that was at full value while the supply was at 0.
      - serious
      - The bench starts the whole core from one supply ramp, with the logic's reset levels. Project rows at both ramps and every corner: final bias current within 1 % of the operating point solved with nodesets at the running state, and at most 2 nA left in the start-up pair. The locked bias_startup row is unchanged.
      - startup.bias_final_error_pct and startup.startup_release_na, and the fault startup_never_released (sense device's gate on vss)
-     - @@STARTUP
+     - Met. The final current lies within 0.0015 % of the operating point and the pair carries at most 1.32 nA at the end (fast_hot). With the fault the pair keeps 1.34 to 4.11 uA, which fails the row at every corner and ramp.
    * - 33
      - idd came from a bench whose logic is an Icarus model, so the routed logic drew nothing.
      - moderate
      - The calibration bench runs the logic through the flow to its clock tree, reads its leakage with OpenSTA's report_power at the kit's Liberty nearest the corner, and adds it to idd, printed apart as logic_leakage_ua with a note that it is an estimate. At fast_hot the nearest Liberty is at -40 C, so the estimate is low there, as the note says.
      - calibration.idd_ua, calibration.logic_leakage_ua
-     - @@IDD
+     - idd is 9.088 uA at tt, of which 0.098 uA is the logic's estimated leakage, so the 9 uA stretch row is missed. It gates nothing and is printed as a note. Three recorded attempts (failure log, Supply current stretch with the logic's leakage) did not win it back with every margin kept. The best reached 8.86 uA and was dropped, because the start-up at slow_cold and f0 lost margin.
    * - 34
      - The calibration bench overrode the configuration's reltol=1e-4 and gear with reltol=1e-3, trapezoidal integration and KLU, compared over the first 60 us only.
      - moderate
@@ -224,7 +224,7 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - moderate
      - Every fitted parameter takes the tt fit as its typical value and a span a little beyond the three corners' fits of the model bench at commit fbb2774, named in benches/logic.py.
      - the logic bench, and tests/test_logic_bench.py
-     - @@LOGIC
+     - Met. logic.failures is 0 across the new span, with the one listed miss.
    * - 36
      - CI took 53 minutes in a landing run and 34 in a clean-clone run on 8 cores, set by the three calibration transients of 30 to 37 minutes each.
      - moderate
@@ -236,4 +236,4 @@ Results come from the schematic unless a row names another run. Rows with a figu
      - moderate
      - The deck adds rshunt=1e12, which adds about 1 nA to idd.
      - calibration at slow_cold
-     - @@RSHUNT
+     - Fixed. The deck finishes at every corner with the same figures as the configuration's settings (row 34).

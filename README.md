@@ -24,7 +24,7 @@ Two-integrator loops have a stationary nonlinear oscillation, held up by amplifi
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-24 (`.ci/run` on commit c1c58b2, 53 minutes on 8 cores). The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics; that run ended in SIGNOFF PASS, with its three planted faults caught. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match). The datasheet gives the least, typical and greatest value of every row from the model, the schematic and this run.
+Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run` on commit @@COMMIT, @@T8 minutes on 8 cores, and @@T2 minutes when restricted to two cores with `taskset -c 0,1`). The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics. That run ends in SIGNOFF OPEN, because two rows of the clamp bench stand in the pending list, and its four planted faults are caught. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match).
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
@@ -32,26 +32,50 @@ Every figure below comes from the clean-clone CI run of 2026-12-24 (`.ci/run` on
 | Q, untrimmed | 4.5 to 5.5 | 5.27 | ac.q |
 | Q over 10 mismatch samples at tt | 4.5 to 5.5 | 5.10 | ac.q |
 | tone gain at 10 kHz after calibration, tt | within 0.5 dB | +0.023 dB | calibration.gain_db |
-| tone gain at 10 kHz after calibration | within 1 dB | +0.387 dB | calibration.gain_db |
-| calibration, power-up to within 10 mV of rest | at most 4 ms | 3.150 ms | calibration.settle_ms |
+| tone gain at 10 kHz after calibration | within 1 dB | +0.389 dB | calibration.gain_db |
+| calibration, power-up to within 10 mV of rest | at most 4 ms | 2.872 ms | calibration.settle_ms |
 | recovery from a preload to opposite rails | at most 2 ms | 0.493 ms | recovery.settle_ms |
 | undamped frequency, model against transistors | within 3 % | +0.854 % | model.fosc_error_pct |
-| supply current, calibrated, clock stopped, tt | at most 18 uA (9 uA stretch) | 8.988 uA | calibration.idd_ua |
+| supply current, calibrated, clock stopped, tt | at most 18 uA (9 uA stretch) | 9.088 uA | calibration.idd_ua |
 | output noise, 10 Hz to 100 kHz, 27 C and 85 C | at most 200 uVrms | 136.7 uVrms | noise.out_uvrms |
 | phase margin, each amplifier in place, codes 0 and 63 | at least 55 deg | 65.2 deg | stability.pm_deg |
-| bias start-up, 10 us and 1 ms ramps | at most 50 us | 27.0 us | startup.settle_us |
+| bias start-up, 10 us and 1 ms ramps | at most 50 us | 27.7 us | startup.settle_us |
 | failed checks of the logic bench | 0 | 0 (one listed miss) | logic.failures |
 | outputs unknown after reset | 0 | 0 | logic.unknown_outputs |
 | violations after detailed routing | 0 | 0 | flow.route_violations |
-| setup slack, slow and fast, 5 % derate | at least 0 | 4.625 ns | flow.setup_slack_ns |
-| hold slack, slow and fast, 5 % derate | at least 0 | 0.115 ns | flow.hold_slack_ns |
+| setup slack, slow and fast, 5 % derate | at least 0 | 4.627 ns | flow.setup_slack_ns |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.117 ns | flow.hold_slack_ns |
+
+The supply current includes the calibration logic's leakage, 0.098 uA at tt. That part is an estimate: the calibration bench takes the logic through the flow to its clock tree and reads its leakage with OpenSTA at the kit's Liberty nearest the corner (benches/logic_leakage.py), because in the transient the logic is an Icarus model that draws nothing. At fast_hot the nearest Liberty is at -40 C, so the estimate there is low, and the bench says so.
+
+The plan's own figures, and those that the design review rests on, are project rows in signoff/biquad.toml, judged at every corner:
+
+| project row | limit | worst figure | bench |
+|---|---|---|---|
+| clamp knee, each side, first integrator in place | 0.28 to 0.32 V | 0.289 to 0.301 V | clamp_dc.clamp_knee_v |
+| clamp current at 0.39 V | at least 0.9 uA | 0.647 uA at slow_cold (open) | clamp_dc.clamp_i_039_ua |
+| clamp leakage at 0.10 V, fast_hot | at most 0.2 nA | 0.213 nA (open) | clamp_dc.clamp_i_010_na |
+| clamp conductance at rest, fast_hot | at most 1 nS | 0.564 nS | clamp_dc.clamp_g0_ns |
+| undamped loop's amplitude, codes 0 and 63 | at most 0.33 V | 0.264 V | model.amplitude_transistor_v |
+| bias current at the end of start-up against its operating point | within 1 % | 0.0015 % | startup.bias_final_error_pct |
+| current left in the start-up pair | at most 2 nA | 1.32 nA | startup.startup_release_na |
+| Ron x C of a bit's series switch | at most 10 ns | 5.03 ns | trim_switch.ron_c_ns |
+| amplifier open-loop gain | at least 70 dB | 71.1 dB | ota_open_loop.ota_gain_db |
+| GBW times the corner's RC factor | 1.0 to 1.5 MHz | 1.26 to 1.40 MHz | ota_open_loop.ota_gbw_rc_mhz |
+| amplifier slew rate | at least 0.15 V/us | 0.280 V/us | ota_open_loop.ota_slew_vus |
+| gain at vcm +- 0.40 V | at least 60 dB | 66.3 dB | ota_drive.ota_gain_swing_db |
+| sink and source current over the clamped load | at least 1.3 | 1.36 | ota_drive.ota_sink_ratio |
+| comparator hysteresis | 2 to 20 mV | 6.4 to 7.4 mV | comparator.cmp_hysteresis_mv |
+| comparator delay, 3.8 kHz and 15 kHz | at most 1 us | 0.84 us | comparator.cmp_delay_large_slow_us |
 
 | core row | limit | worst figure | bench |
 |---|---|---|---|
-| phase margin of the drawn amplifier in each of its loops | at least 55 deg | 65.9 deg | amplifier_loop.pm_deg |
-| bias start-up, extracted | at most 50 us | 27.0 us | startup.settle_us |
+| phase margin of the drawn amplifier in each of its loops, codes 0 and 63 | at least 55 deg | 64.3 deg | amplifier_loop.pm_deg |
+| bias start-up, extracted | at most 50 us | 27.7 us | startup.settle_us |
 
-The stretch row of 9 uA is met. The pending list (signoff/pending) holds two rows, both from the clamp bench, which runs the clamp in the first integrator with the bias cell. The clamp leakage budget of the plan is out of reach after six recorded attempts (0.213 nA at 0.10 V and 85 C against 0.2 nA). At slow_cold the first amplifier runs out of sink current when its clamp carries 0.65 uA, so the integrator passes 0.647 uA at 0.39 V against the plan's 0.9 uA. That row waits for the class-AB output stage of the plan. The filter has no memory, so the specification's memory pattern test does not apply.
+The 9 uA stretch row is missed by 0.088 uA. It gates nothing, and signoff prints it as a note. Three recorded attempts to win it back are in the failure log (Supply current stretch with the logic's leakage); the best reached 8.86 uA and was dropped, because the start-up at slow_cold and f0 lost margin. The pending list (signoff/pending) holds the two clamp rows. At slow_cold the first amplifier runs out of sink current when its clamp carries 0.65 uA, so the integrator passes 0.647 uA at 0.39 V against 0.9 uA, and that row waits for the class-AB output stage of the plan. The clamp leakage budget of the plan is out of reach after six recorded attempts (0.213 nA at 0.10 V and 85 C against 0.2 nA). The filter has no memory, so the specification's memory pattern test does not apply.
+
+The datasheet (doc/datasheet.md) was made from the earlier runs that it names, before the logic's leakage and the shorter calibration sequence, and has not been made again from this run.
 
 ## Ports
 
