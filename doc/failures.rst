@@ -271,3 +271,7 @@ With the start step of 64 clocks and the release 50 us after 90 % of the ramp, t
 Clamp bench refused under the clamp fault at fast_hot
 -----------------------------------------------------
 In the first CI run with the clamp fault (replica on the wrong divider tap), clamp_dc measured knees of 0.362 V at tt and 0.348 V at slow_cold but stopped at fast_hot, because its sweep for the rest conductance did not reach +1 mV across the capacitor. Rest sat at -11 mV there, the first amplifier's offset times RQ/R31, while the sweep spanned only 12 mV each way. A refusal at one corner counts as no catch. The sweep now spans about 40 mV each way, and the fault's copy gives a knee of 0.363 V at fast_hot (signoff sim of clamp_dc on the patched copy). The design's own figures did not move.
+
+Drawings collided in the temp folder
+------------------------------------
+A clean-clone CI run failed because the planted fault miller_tenth could not build its layout: the kit's PCell library writes bondpad_code_pre.py into the temp folder and removes it again, and another drawing running at the same time (the faults build side by side) had removed it first. scripts/layout.py now gives each drawing a temp folder of its own. Four drawings started at once then all finished with the same cells as before.

@@ -1,6 +1,15 @@
 # Drawn core of the wrapsafe biquad: amplifier, clamp and bias, in klayout.db with the kit's PCells
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes and removes files of fixed names in the temp
+# folder, so two drawings at once (planted faults build side by side) collide.
+# Each drawing gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[0:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]

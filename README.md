@@ -146,7 +146,7 @@ make setup
 make test
 ```
 
-`make setup` installs the Python test runner and plotting package, KLayout's Python module where that Python lacks it, and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `.ci/run` runs the same two steps.
+`make setup` installs the Python test runner and plotting package, KLayout's Python module where that Python lacks it, and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/ side by side on the cores that the job may use (each into build/logs/), prints their output in turn, and prints signoff/pending. `.ci/run` runs the same two steps.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is where the filter is today.
 
