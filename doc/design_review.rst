@@ -3,7 +3,7 @@ Design review
 
 The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added rows 12 to 14. Rows 27 to 37 come from a later reading of the benches, which found figures that no row judged and checks that could not fail on a broken circuit. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands.
 
-Results come from the schematic unless a row names another run. Rows 1 to 26 with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session. Row 4 and rows 27 to 37 are from the clean-clone CI run of 2026-12-25 on commit @@COMMIT, with the amplifiers, clamps and bias extracted, unless they name another run.
+Results come from the schematic unless a row names another run. Rows 1 to 26 with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session. Row 4 and rows 27 to 37 are from the clean-clone CI run of 2026-12-25 on commit 62bc9e6, with the amplifiers, clamps and bias extracted, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ Results come from the schematic unless a row names another run. Rows 1 to 26 wit
      - note
      - The clock stops when cal_done rises, and the transient uses a relative tolerance of 1e-3 with trapezoidal integration and KLU, which the extracted core needs to finish at every corner.
      - the CI run's own time
-     - With the schematic a whole sign-off run took 24 minutes on 8 cores. With the extracted core the clean-clone CI run of 2026-12-24 took 46 minutes on 8 cores, most of it the three calibration transients run side by side, against about 30 minutes aimed for.
+     - With the schematic a whole sign-off run took 24 minutes on 8 cores. With the extracted core the clean-clone CI run of 2026-12-24 took 46 minutes on 8 cores, most of it the three calibration transients run side by side, against about 30 minutes aimed for. After the changes of row 36 the clean-clone CI run takes 25 minutes on 8 cores.
    * - 12
      - The recovery bench's .ic set only the outputs, so the DC solution left each capacitor with about 0.1 V, below the knee. The row then passed without reaching the clamps.
      - serious
@@ -230,7 +230,7 @@ Results come from the schematic unless a row names another run. Rows 1 to 26 wit
      - moderate
      - ngspice's counters and a profile showed about 19 time points at each clock edge and an idle filter after cal_done still at 29 points a microsecond, because the held clock's pulse kept its breakpoints. The deck empties the pulse at cal_done, the sequence is shorter (start step of 64 clocks, the nearest step reuses the last kept count, a tone record of 0.5 ms), and the two sign-off configurations run side by side.
      - the clean-clone CI run's own time on 8 cores and on two
-     - @@CITIME
+     - Met. The clean-clone CI run on commit 62bc9e6 took 25 minutes on 8 cores and 57 minutes restricted to two cores (``taskset -c 0,1 .ci/run``), both green. Each calibration transient takes 16 to 18 minutes on one thread, against 30 to 37 before.
    * - 37
      - With the shorter sequence the deck's trapezoidal integration with KLU stopped with 'timestep too small' at 0.504 ms at slow_cold.
      - moderate
