@@ -37,7 +37,7 @@ Results come from the schematic unless a row names another run. Rows 1 to 26 wit
      - A one-clock kick cancels its own charge and leaves about 1.4 mV. Trial 1 then timed out and cal_err rose on a healthy filter.
      - serious
      - The kick line is held high from reset and falls once. A trial that times out kicks again and repeats once before it clears the bit and sets cal_err.
-     - calibration.trial1_v2_mv and calibration.cal_err, and the logic's Icarus testbench
+     - calibration.trial1_v2_mv and calibration.cal_err, project rows at every corner (at least 20 mV, the hysteresis that the comparator row allows, and 0), and the logic's Icarus testbench
      - Met. v2 reaches 68 mV in the first period of trial 1 at tt, 51 mV at slow_cold and 52 mV at fast_hot, and cal_err stays low at every corner.
    * - 5
      - At slow_cold, trials of a wait plus two full periods left 0.3 ms of margin.

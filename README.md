@@ -57,6 +57,8 @@ The plan's own figures, and those that the design review rests on, are project r
 | clamp leakage at 0.10 V, fast_hot | at most 0.2 nA | 0.213 nA (open) | clamp_dc.clamp_i_010_na |
 | clamp conductance at rest, fast_hot | at most 1 nS | 0.564 nS | clamp_dc.clamp_g0_ns |
 | undamped loop's amplitude, codes 0 and 63 | at most 0.33 V | 0.264 V | model.amplitude_transistor_v |
+| cal_err after a calibration from power-up | 0 | 0 | calibration.cal_err |
+| v2 in the first period of trial 1 | at least 20 mV | 51.05 mV | calibration.trial1_v2_mv |
 | bias current at the end of start-up against its operating point | within 1 % | 0.0015 % | startup.bias_final_error_pct |
 | current left in the start-up pair | at most 2 nA | 1.32 nA | startup.startup_release_na |
 | Ron x C of a bit's series switch | at most 10 ns | 5.03 ns | trim_switch.ron_c_ns |
