@@ -24,7 +24,7 @@ Two-integrator loops have a stationary nonlinear oscillation, held up by amplifi
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run` on commit 62bc9e6, 25 minutes on 8 cores, and 57 minutes when restricted to two cores with `taskset -c 0,1`). The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics. That run ends in SIGNOFF OPEN, because two rows of the clamp bench stand in the pending list, and its four planted faults are caught. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match).
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit 8efdb3a (`.ci/run`, 20 minutes on 8 cores). The clean-clone runs of commit 62bc9e6, which lacked only the two calibration-sequence rows and gave the same figures, took 25 minutes on 8 cores and 57 minutes restricted to two cores with `taskset -c 0,1`. The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics. That run ends in SIGNOFF OPEN, because two rows of the clamp bench stand in the pending list, and its four planted faults are caught. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match).
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
