@@ -1,6 +1,8 @@
 # wrapsafe biquad
 SHELL := /bin/bash
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LOCKED) signoff/crossings.toml,$(CONFIGS))
@@ -11,25 +13,34 @@ GDS := $(CORE_CELLS:%=build/gds/%.gds)
 
 .PHONY: setup rtl layout rules test check signoff sim flow hazard crossings picture datasheet clean ramp settings
 
+# Set-up runs once a build folder, before anything that needs its tools, so
+# that every target works from a fresh clone. make setup repeats it.
+SETUP := build/setup.done
+
 setup:
+	rm -f $(SETUP)
+	$(MAKE) --no-print-directory $(SETUP)
+
+$(SETUP): scripts/setup.sh
 	bash scripts/setup.sh
+	mkdir -p build && touch $@
 
 rtl: build/rtl/biquad_cal.vvp
 
 # The logic's image holds that one module, because d_cosim takes the ports
 # of the first top-level module it finds.
-build/rtl/biquad_cal.vvp: rtl/biquad_cal.sv
+build/rtl/biquad_cal.vvp: rtl/biquad_cal.sv | $(SETUP)
 	mkdir -p build/rtl
 	iverilog -g2012 -s biquad_cal -o $@ rtl/biquad_cal.sv
 
-build/rtl/biquad_cal_tb.vvp: tests/rtl/biquad_cal_tb.sv rtl/biquad_cal.sv
+build/rtl/biquad_cal_tb.vvp: tests/rtl/biquad_cal_tb.sv rtl/biquad_cal.sv | $(SETUP)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s biquad_cal_tb -o $@ tests/rtl/biquad_cal_tb.sv rtl/biquad_cal.sv
 
 # Drawn core, one GDS a cell
 layout: $(GDS)
 
-$(GDS) &: scripts/layout.py
+$(GDS) &: scripts/layout.py | $(SETUP)
 	$(LAYOUT_PYTHON) scripts/layout.py build/gds $(CORE_CELLS)
 
 # Our own measurement of LU.b and the wide-metal spacing rules
@@ -60,7 +71,10 @@ signoff: rtl layout
 
 test: check signoff
 
-sim: rtl
+# The main job. signoff prints nothing until the transient ends.
+sim: rtl layout
+	@echo "sim: calibration of the filter at tt from power-up with its logic, on the drawn core"
+	@echo "sim: one ngspice thread, about 20 minutes, with nothing printed until it ends"
 	signoff sim signoff/biquad.toml calibration --corner tt
 
 # Calibration with a 1 ms supply ramp at fast_hot, recorded in the design review
@@ -72,14 +86,14 @@ settings: rtl layout
 	bash scripts/calibration_runs.sh settings
 
 # Logic through the kit's OpenROAD flow into build/flow
-flow:
+flow: | $(SETUP)
 	env -u SIGNOFF_DIR $(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build
 
 # Recovery at tt with and without the clamps, recorded in doc/hazard.rst
-hazard:
+hazard: rtl layout
 	bash scripts/hazard.sh
 
 # Block and filter benches at the crossings, recorded by hand in doc/crossings.rst
@@ -91,6 +105,6 @@ picture: layout
 	$(LAYOUT_PYTHON) scripts/layout_picture.py build/gds doc/images/core_layout.png
 
 # Datasheet and its curves from the runs that doc/datasheet.runs.json names
-datasheet:
+datasheet: | $(SETUP)
 	$(PYTHON) scripts/datasheet.py --extracted build/signoff/biquad --core build/signoff/core \
 	  --schematic build/schematic --hazard build/hazard --runs doc/datasheet.runs.json

@@ -3,7 +3,6 @@
 set -euo pipefail
 
 packages=()
-command -v make >/dev/null || packages+=(make)
 command -v git >/dev/null || packages+=(git)
 command -v rsync >/dev/null || packages+=(rsync)
 if [ ${#packages[@]} -gt 0 ]; then
