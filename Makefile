@@ -74,7 +74,7 @@ test: check signoff
 # The main job. signoff prints nothing until the transient ends.
 sim: rtl layout
 	@echo "sim: calibration of the filter at tt from power-up with its logic, on the drawn core"
-	@echo "sim: one ngspice thread, about 20 minutes, with nothing printed until it ends"
+	@echo "sim: one ngspice thread, about 16 minutes, with nothing printed until it ends"
 	signoff sim signoff/biquad.toml calibration --corner tt
 
 # Calibration with a 1 ms supply ramp at fast_hot, recorded in the design review

@@ -4,6 +4,15 @@ The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for t
 
 Two-integrator loops have a stationary nonlinear oscillation, held up by amplifier saturation and slew, that neither an AC analysis nor a transient from the operating point shows. We keep the amplifiers out of that region with a MOS clamp across each integrator capacitor. Power-up calibration runs the loop undamped on purpose and binary-searches a 6-bit capacitor code against a 1 MHz clock, so the clamps are exercised at every power-up.
 
+On a fresh machine with the EDA image (see Build and test), the first command runs the calibrated filter at tt from power-up with its logic on the drawn core and prints its figures, and the second runs the project's tests and the sign-off:
+
+```
+make sim
+make test
+```
+
+Each command sets the machine up first (scripts/setup.sh, once a build folder), then builds the logic and draws the core. On a fresh clone of commit 4f3d762 with an empty HOME, `make sim` alone took 16 minutes on one ngspice thread and printed the calibration's figures at tt, with the amplifiers, clamps and bias extracted from their drawn layout and the trim arrays and comparator from their schematics: code 21, cal_done at 2.02 ms, settled within 10 mV of rest at 2.53 ms, f0 9.995 kHz, gain at 10 kHz +0.023 dB, supply current 9.088 uA and cal_err 0. Only the supply current stretch row (9 uA) was missed, as in the Results below. signoff prints nothing while the transient runs, so `make sim` says so before it starts.
+
 ## Block diagram
 
 ```
@@ -136,19 +145,14 @@ Detailed routing left no violations (route_violations = 0), by the router's last
 | scripts/layout.py | the drawn core: one klayout.db script that draws ota, clamp and bias with the kit's PCells |
 | scripts/rules.py | our own check of latch-up rule LU.b and of the wide-metal spacing rules on a drawn GDS |
 | scripts/ | also the set-up, the hazard runs and the map of the mode, the datasheet and its plots, the crossing runs and the core picture |
-| tests/ | tests of the measurement code and of the rule check, planted faults, and the logic's own Icarus testbench |
+| tests/ | tests of the measurement code, of the rule check and of the Makefile's order, planted faults, and the logic's own Icarus testbench |
 | doc/ | datasheet (generated from doc/datasheet.in.md), model description, hazard record, design review table, failure log, crossings note, images |
 
 ## Build and test
 
-The project needs the machine's EDA image: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module `klayout.db` (in the image's `$PYTHON_EXE`), and `signoff`, the project's sign-off command. On a fresh machine:
+The project needs the machine's EDA image: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module `klayout.db` (in the image's `$PYTHON_EXE`), and `signoff`, the project's sign-off command.
 
-```
-make setup
-make test
-```
-
-`make setup` installs the Python test runner and plotting package, KLayout's Python module where that Python lacks it, and any missing Debian tools, and stops if a tool of the image is absent. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/ side by side on the cores that the job may use (each into build/logs/), prints their output in turn, and prints signoff/pending. `.ci/run` runs the same two steps.
+The set-up (scripts/setup.sh) installs the Python test runner and plotting package, KLayout's Python module where that Python lacks it, and any missing Debian tools, and stops if a tool of the image is absent. Every target runs it once a build folder before it needs a tool, and `make setup` runs it again. Every target that simulates the drawn cells draws them into build/gds/ first. The Makefile sets PDK to ihp-sg13g2 and PDK_ROOT to /opt/pdk unless the environment gives another. `make test` builds the logic, runs the project's own tests, runs `signoff run` on every configuration in signoff/ side by side on the cores that the job may use (each into build/logs/), prints their output in turn, and prints signoff/pending. `.ci/run` installs make where it is missing and runs `make test`.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is where the filter is today.
 
@@ -157,7 +161,6 @@ Other targets:
 - `make crossings` runs each block's shortest bench and the filter's ac and recovery benches at three crossings outside the sign-off corners, and ten mismatch samples of the ac bench at slow_cold and fast_hot. It is not part of CI; its figures are in the crossings note.
 - `make picture` draws doc/images/core_layout.png from the GDS.
 - `make flow` places and routes the calibration logic into build/flow and prints its figures. The same bench runs in `make test` under signoff.
-- `make sim` runs the calibrated filter at the typical corner, from power-up with its logic, and prints its figures.
 - `make ramp` runs the calibration at fast_hot with a 1 ms supply ramp, and `make settings` runs it at every corner with the deck's simulator settings and with the configuration's, and compares the figures. Both write to build/calibration_runs, are not part of CI, and are recorded in the design review table.
 - `make hazard` fits the model at the three corners, runs its whole calibrations and its map of the oscillatory mode, and runs the transistor checks of the map, recovery and a whole calibration without the clamps. Its results go to build/hazard and are recorded in the hazard record (Oscillatory mode and the clamps). It is a record, not a gate, and takes about an hour on 8 cores.
 - `make datasheet` writes doc/datasheet.md and its curves from the runs that doc/datasheet.runs.json names.
