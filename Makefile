@@ -92,7 +92,8 @@ flow: | $(SETUP)
 clean:
 	rm -rf build
 
-# Recovery at tt with and without the clamps, recorded in doc/hazard.rst
+# Map of the oscillatory mode on transistors and on the model, and the runs
+# behind the rest of doc/hazard.rst
 hazard: rtl layout
 	bash scripts/hazard.sh
 

@@ -173,7 +173,7 @@ With the comparator enabled, the transistors' undamped loop stopped with 'timest
 
 Calibration without the clamps stopped
 --------------------------------------
-The whole calibration at tt on the extracted core with the clamps removed (make hazard) stopped with 'timestep too small' on the product deck's trapezoidal integration with KLU (0.70 ms), and with rshunt=1e12 added (1.20 ms). Gear integration with rshunt=1e12 and without KLU ran the whole 7 ms in about 50 minutes on one thread, so scripts/hazard_calibration.sh sets those options in its copy of the deck.
+The whole calibration at tt on the extracted core with the clamps removed (make hazard) stopped with 'timestep too small' on the product deck's trapezoidal integration with KLU (0.70 ms), and with rshunt=1e12 added (1.20 ms). Gear integration with rshunt=1e12 and without KLU ran the whole 7 ms in about 50 minutes on one thread, so scripts/hazard.sh sets those options in its copy of the deck.
 
 Calibration deck on the schematic
 ---------------------------------

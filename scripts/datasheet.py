@@ -183,7 +183,8 @@ def main():
          ["with clamps=%s" % os.path.join(args.hazard, "recovery_clamped", "spec", "recovery", "tt", "recovery.txt"),
           "clamps removed=%s" % os.path.join(args.hazard, "recovery_unclamped", "spec", "recovery", "tt",
                                              "recovery.txt")])
-    plot("hazard-map", os.path.join(images, "hazard_map.png"), [os.path.join(args.hazard, "map.json")])
+    plot("hazard-map", os.path.join(images, "hazard_map.png"),
+         [os.path.join(args.hazard, "map.json"), os.path.join(args.hazard, "transistors.json")])
 
     with open(os.path.join(ROOT, "doc", "datasheet.in.md")) as handle:
         template = handle.read()

@@ -1,13 +1,29 @@
 #!/usr/bin/env bash
-# Runs behind doc/hazard.rst: the model at each corner, its map of the
-# oscillatory mode and its long records, and the transistor runs that check
-# them. A record, not a gate; it takes about an hour on 8 cores.
+# Runs behind doc/hazard.rst. A record, not a gate; about an hour on 8 cores,
+# most of it the whole calibration without clamps, which starts first.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/hazard
-workers=${HAZARD_WORKERS:-6}
+workers=${HAZARD_WORKERS:-$(nproc)}
 rm -rf "$out"
-mkdir -p "$out"
+mkdir -p "$out/calibration"
+
+# Whole calibration at tt without the clamps. It stopped with 'timestep too
+# small' on trapezoidal integration, with or without KLU; gear with
+# rshunt=1e12 finishes it, on one thread in about 50 minutes.
+python3 scripts/hazard_map.py unclamped-core --out "$out/calibration"
+sed -e "s#\"cells/biquad_core.spice\"#\"$PWD/$out/calibration/biquad_core_unclamped.spice\"#" \
+    -e "s#sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))#sys.path.insert(0, os.path.join(os.getcwd(), \"benches\"))#" \
+    benches/calibration.py > "$out/calibration/calibration_unclamped.py"
+grep -q "biquad_core_unclamped.spice" "$out/calibration/calibration_unclamped.py"
+sed -e "s#^command = \"python3 benches/calibration.py\"#command = \"python3 $PWD/$out/calibration/calibration_unclamped.py\"#" \
+    signoff/biquad.toml > "$out/calibration/unclamped.toml"
+grep -q "calibration_unclamped.py" "$out/calibration/unclamped.toml"
+CALIBRATION_OPTIONS=".options reltol=1e-3 xtrtol=7 rshunt=1e12" \
+  signoff sim "$out/calibration/unclamped.toml" calibration --corner tt -j 1 --out "$out/calibration/run" \
+  > "$out/calibration.txt" 2>&1 &
+calibration=$!
+workers=$((workers > 1 ? workers - 1 : 1))
 
 # Fitted parameters of the model at each corner
 signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot -j 3 --out "$out/model" | tee "$out/model.txt"
@@ -18,63 +34,52 @@ for corner in tt slow_cold fast_hot; do
   parameters+=("$corner=$file")
 done
 
-# Model: whole calibrations with the logic, the undamped loop, and the map
-python3 scripts/model_records.py --parameters "${parameters[@]}" --out "$out/records" \
-  --result "$out/records.json" --workers "$workers" | tee "$out/records.txt"
-# The map runs beside the transistor runs below
-python3 scripts/hazard_map.py --parameters "${parameters[@]}" --out "$out/map" \
-  --result "$out/map.json" --workers "$workers" > "$out/map.txt" 2>&1 &
-map=$!
+# Model: whole calibrations with the logic and the undamped loop, then the map
+python3 scripts/hazard_map.py records --parameters "${parameters[@]}" --out "$out/records" \
+  --result "$out/records.json" --workers "$workers"
+python3 scripts/hazard_map.py model --parameters "${parameters[@]}" --out "$out/map" \
+  --result "$out/map.json" --workers "$workers"
+
+# Transistors: the map. A run that fails is recorded in the map, and the rest go on.
+status=0
+python3 scripts/hazard_map.py transistors --out "$out/transistors" --result "$out/transistors.json" \
+  --workers "$workers" || status=1
+core=$PWD/$out/transistors/variants/biquad_core_unclamped.spice
 
 # Transistors: recovery at tt with and without the clamps, in copies of the
 # bench that also write the output's waveform for the datasheet
-python3 scripts/hazard_variants.py "$out/variants" 1 4 10 > "$out/variants.txt"
 for kind in clamped unclamped; do
-  core=$PWD/cells/biquad_core.spice
-  [ "$kind" = unclamped ] && core=$PWD/$out/variants/biquad_core_unclamped.spice
-  sed -e "s#^\.include cells/biquad_core.spice#.include $core#" \
+  netlist=$PWD/cells/biquad_core.spice
+  [ "$kind" = unclamped ] && netlist=$core
+  sed -e "s#^\.include cells/biquad_core.spice#.include $netlist#" \
       -e "s#^\.include trim_search.inc#.include $PWD/benches/trim_search.inc#" \
       -e 's#^\.endc#let vdev = v(vout) - rest\nset wr_vecnames\nset wr_singlescale\nwrdata recovery.txt vdev\n.endc#' \
       benches/recovery.sp > "$out/recovery_$kind.sp"
-  grep -q "^.include $core" "$out/recovery_$kind.sp"
+  grep -q "^.include $netlist" "$out/recovery_$kind.sp"
   grep -q "^wrdata recovery.txt vdev" "$out/recovery_$kind.sp"
   sed -e 's#^deck = "benches/recovery.sp"#deck = "'"$PWD/$out"'/recovery_'"$kind"'.sp"#' signoff/biquad.toml > "$out/recovery_$kind.toml"
   grep -q "recovery_$kind.sp" "$out/recovery_$kind.toml"
   signoff sim "$out/recovery_$kind.toml" recovery --corner tt --samples 0 --out "$out/recovery_$kind" | tee "$out/$kind.txt"
 done
-python3 scripts/hazard_record.py "$out/clamped.txt" "$out/unclamped.txt" > "$out/recovery.rst"
 
-# A transistor run that fails is recorded in failed.txt, and the others go on
-# Transistors: the map's lock check at three bias scales, tt and slow_cold, at
-# the code each calibrated to. A 10 mV preload (a fraction 1/60 of the way to
-# the rails at 1.2 V) tells a linear instability from the nonlinear mode.
-for config in $(cat "$out/variants.txt"); do
-  name=$(basename "$config" .toml)
-  for pair in tt:21 slow_cold:1; do
-    corner=${pair%%:*}
-    signoff sim "$config" hazard_lock --corner "$corner" --samples 0 --at preload=1,0.0167 --at code=${pair#*:} \
-      -j 2 --out "$out/${name}_$corner" | tee "$out/${name}_$corner.txt" ||
-      echo "hazard: a run of $name at $corner failed, see $out/${name}_$corner.txt" | tee -a "$out/failed.txt"
-  done
-done
-
-# Transistors: the undamped loop at the code each corner calibrated to (CI run
-# of commit b89e7c1), with and without the clamps
+# Transistors: the undamped loop at the code each corner calibrated to, with and without the clamps
 for kind in clamped unclamped; do
-  core=$PWD/cells/biquad_core.spice
-  [ "$kind" = unclamped ] && core=$PWD/$out/variants/biquad_core_unclamped.spice
-  { cat signoff/biquad.toml | sed '/^\[\[fault\]\]/,$d'
-    printf '\n[[bench]]\nname = "undamped"\ncommand = "python3 scripts/hazard_undamped.py"\n'
+  netlist=$PWD/cells/biquad_core.spice
+  [ "$kind" = unclamped ] && netlist=$core
+  { sed '/^\[\[fault\]\]/,$d' signoff/biquad.toml
+    printf '\n[[bench]]\nname = "undamped"\ncommand = "python3 scripts/hazard_map.py undamped-bench"\n'
     printf 'cell = ["ota", "clamp", "bias", "trim_array", "comparator"]\nminutes = 30\n'; } > "$out/undamped_$kind.toml"
-  HAZARD_CORE=$core HAZARD_CODES=tt=21,slow_cold=1,fast_hot=60 \
-    signoff sim "$out/undamped_$kind.toml" undamped --corner tt,slow_cold,fast_hot -j 3 \
-    --out "$out/undamped_$kind" | tee "$out/undamped_$kind.txt" ||
+  HAZARD_CORE=$netlist signoff sim "$out/undamped_$kind.toml" undamped --corner tt,slow_cold,fast_hot -j 3 \
+    --out "$out/undamped_$kind" > "$out/undamped_$kind.txt" 2>&1 ||
     echo "hazard: a run of the undamped loop $kind failed, see $out/undamped_$kind.txt" | tee -a "$out/failed.txt"
 done
 
-# Plots
-wait $map || { echo "hazard: the map failed, see $out/map.txt" >&2; exit 1; }
-cat "$out/map.txt"
-python3 scripts/plots.py hazard-map doc/images/hazard_map.png "$out/map.json"
-bash scripts/hazard_calibration.sh "$out"
-echo "hazard: results in $out"
+wait $calibration ||
+  echo "hazard: the calibration without clamps failed, see $out/calibration.txt" | tee -a "$out/failed.txt"
+
+# Record tables and plots
+python3 scripts/hazard_record.py "$out" > "$out/record.rst"
+python3 scripts/plots.py hazard-map doc/images/hazard_map.png "$out/map.json" "$out/transistors.json"
+python3 scripts/plots.py hazard-cycle doc/images/hazard_cycle.png "$out/transistors.json"
+echo "hazard: record tables in $out/record.rst"
+exit $status

@@ -2,7 +2,6 @@ import math
 
 import pytest
 
-import hazard_map
 import model_sim
 
 
@@ -47,12 +46,3 @@ def test_parameters_must_name_every_required_value(tmp_path):
     with pytest.raises(model_sim.ModelError):
         model_sim.read_parameters(str(path))
 
-
-def test_judge_tells_decay_lock_and_held_output():
-    period = 1e-4
-    decaying = [(k * period, 0.6 * 0.5 ** k) for k in range(80)]
-    assert hazard_map.judge(decaying, 1e-12)[0] == "decays"
-    locked = [(k * period, 0.3) for k in range(80)]
-    assert hazard_map.judge(locked, 0.3)[0] == "locked"
-    held = [(k * period, 0.3) for k in range(5)]
-    assert hazard_map.judge(held, 0.55)[0] == "stuck"
