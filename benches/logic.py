@@ -25,36 +25,53 @@ C_LSB_F = 0.28e-12
 
 # Model parameters
 # The model bench fitted these on the extracted core at tt, slow_cold and
-# fast_hot (signoff sim signoff/biquad.toml model --corner CORNER, commit
-# fbb2774, 2026-12-24). TYPICAL holds the tt fit, which every case starts
-# from. Each end of SPAN lies a little beyond the lowest or the highest of
-# the three fits. The output's upper limit sits 20 mV below the fitted one
-# at each end, and its lower limit, fitted within 0.1 mV of vss, spans 0 to
-# 20 mV.
+# fast_hot (signoff sim signoff/biquad.toml model --corner CORNER -j 1 of
+# 2026-12-25, with the two-stage amplifier model, on the tree of commit
+# fc0714e). TYPICAL holds the tt fit, which every case starts from. Each end
+# of SPAN lies a little beyond the lowest or the highest of the three fits.
+# The output's upper limit sits 20 mV below the fitted one at each end, and
+# its lower limit, fitted within 0.1 mV of vss, spans 0 to 20 mV; y's upper
+# limit sits 2 mV below the supply of its end. The bias-scale laws only act
+# below full bias, which the logic bench never runs, so they keep their
+# defaults.
 # C_SUM_F spans the fits at codes 0 and 63 (152 fF at slow_cold to 447 fF
 # at fast_hot), because the model takes one value for every code.
 TYPICAL = {
-    "VDD": 1.2, "VCM": 0.6024, "GBW_HZ": 1.334e6, "A0_DB": 78.2,
-    "SLEW_RISE_V_S": 0.819e6, "SLEW_FALL_V_S": 0.822e6, "I_SOURCE_A": 194e-6, "I_SINK_A": 2.24e-6,
+    "VDD": 1.2, "VCM": 0.6024, "GBW_HZ": 1.334e6, "SLEW_RISE_V_S": 0.646e6, "SLEW_FALL_V_S": 0.638e6,
+    "C_MILLER_F": 0.690e-12, "R_ZERO_OHM": 146e3, "C_Y_F": 0.145e-12, "G_Y_S": 17.5e-9,
+    "Y_LOW_V": 0.327, "Y_HIGH_V": 1.199, "C_OUTPUT_F": 63e-15,
+    "SECOND_SPEC_A": 2.71e-6, "SECOND_THRESHOLD_V": 0.333, "SECOND_SLOPE_V": 27.8e-3,
+    "I_SINK_A": 2.24e-6, "SINK_EARLY_V": 2.02, "THERMAL_V": 25.9e-3,
     "V_OUT_LOW": 0.0, "V_OUT_HIGH": 1.197, "C_SUM_F": 247e-15,
     "CLAMP_KNEE_POS_V": 0.3008, "CLAMP_KNEE_NEG_V": 0.2973,
     "CLAMP_DECADE_POS_V": 0.0756, "CLAMP_DECADE_NEG_V": 0.0752,
     "CMP_HYST_V": 7.15e-3, "CMP_OFFSET_V": 7.7e-6, "CMP_DELAY_S": 0.229e-6,
 }
 SPAN = {
-    "low": {"VDD": 1.08, "VCM": 0.541, "GBW_HZ": 0.72e6, "A0_DB": 72.0,
-            "SLEW_RISE_V_S": 0.34e6, "SLEW_FALL_V_S": 0.48e6, "I_SOURCE_A": 140e-6, "I_SINK_A": 1.1e-6,
+    "low": {"VDD": 1.08, "VCM": 0.541, "GBW_HZ": 0.72e6, "SLEW_RISE_V_S": 0.28e6, "SLEW_FALL_V_S": 0.28e6,
+            "C_MILLER_F": 0.60e-12, "R_ZERO_OHM": 90e3, "C_Y_F": 0.13e-12, "G_Y_S": 9e-9,
+            "Y_LOW_V": 0.20, "Y_HIGH_V": 1.078, "C_OUTPUT_F": 50e-15,
+            "SECOND_SPEC_A": 2.1e-6, "SECOND_THRESHOLD_V": 0.23, "SECOND_SLOPE_V": 22e-3,
+            "I_SINK_A": 1.1e-6, "SINK_EARLY_V": 1.5, "THERMAL_V": 21e-3,
             "V_OUT_LOW": 0.0, "V_OUT_HIGH": 1.058, "C_SUM_F": 140e-15,
             "CLAMP_KNEE_POS_V": 0.28, "CLAMP_KNEE_NEG_V": 0.28,
             "CLAMP_DECADE_POS_V": 0.060, "CLAMP_DECADE_NEG_V": 0.060,
             "CMP_HYST_V": 5.5e-3, "CMP_OFFSET_V": -50e-6, "CMP_DELAY_S": 0.15e-6},
-    "high": {"VDD": 1.32, "VCM": 0.664, "GBW_HZ": 2.45e6, "A0_DB": 81.0,
-             "SLEW_RISE_V_S": 1.95e6, "SLEW_FALL_V_S": 1.56e6, "I_SOURCE_A": 260e-6, "I_SINK_A": 4.8e-6,
+    "high": {"VDD": 1.32, "VCM": 0.664, "GBW_HZ": 2.45e6, "SLEW_RISE_V_S": 1.58e6, "SLEW_FALL_V_S": 1.58e6,
+             "C_MILLER_F": 0.79e-12, "R_ZERO_OHM": 215e3, "C_Y_F": 0.165e-12, "G_Y_S": 42e-9,
+             "Y_LOW_V": 0.46, "Y_HIGH_V": 1.318, "C_OUTPUT_F": 72e-15,
+             "SECOND_SPEC_A": 3.5e-6, "SECOND_THRESHOLD_V": 0.42, "SECOND_SLOPE_V": 35e-3,
+             "I_SINK_A": 4.8e-6, "SINK_EARLY_V": 2.9, "THERMAL_V": 32e-3,
              "V_OUT_LOW": 0.02, "V_OUT_HIGH": 1.295, "C_SUM_F": 470e-15,
              "CLAMP_KNEE_POS_V": 0.31, "CLAMP_KNEE_NEG_V": 0.31,
              "CLAMP_DECADE_POS_V": 0.092, "CLAMP_DECADE_NEG_V": 0.092,
              "CMP_HYST_V": 8.5e-3, "CMP_OFFSET_V": 50e-6, "CMP_DELAY_S": 0.35e-6},
 }
+
+# The cases step the model at 20 ns, as the map of the mode does. Against
+# 10 ns its undamped loop at tt moved by 0.014 % at code 0 and 0.006 % at
+# code 63, and the bench takes half the time.
+MODEL_STEP_S = 20e-9
 
 # Ends of the RC range, relative to nominal: 1.529 at slow_cold and 0.590 at
 # fast_hot in the same runs. The capacitors of the model are one MIM and
@@ -171,7 +188,7 @@ def reset_test(folder):
 
 
 def calibration_case(folder, case, parameters, models):
-    flags = dict(parameters, C_FIXED_F=C_FIXED_F, C_LSB_F=C_LSB_F)
+    flags = dict(parameters, C_FIXED_F=C_FIXED_F, C_LSB_F=C_LSB_F, STEP_S=MODEL_STEP_S)
     image = os.path.join(folder, "logic_tb_%s.vvp" % case)
     run(["iverilog", "-g2012", "-I", "benches", "-s", "logic_tb", "-o", image] + parameter_flags(case, flags)
         + [LOGIC] + models + [CALIBRATION_BENCH], folder, "logic_tb_%s.compile.log" % case)

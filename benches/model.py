@@ -35,9 +35,17 @@ DECADE_CURRENT = 1e-6
 # The loop must end within two decades of clamp current below the knee
 CLAMP_DECADES = 2.0
 
-# Slopes are taken over this window, which steps over the edge feedthrough
-SLOPE_WINDOW = 100e-9
-SLEW_SPAN = 5e-6
+# Slew windows about vcm on the open loop's steps, and the rise from the
+# bottom that ends the recovery
+SLEW_FALL_WINDOW = (-0.05, -0.35)
+SLEW_RISE_WINDOW = (-0.15, 0.15)
+RECOVERY_RISE = 0.05
+
+# The second stage is fitted from a fiftieth of the sink current up to the
+# current at the bottom of y's range
+SECOND_LOW_SHARE = 0.02
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 # Model parameter, printed figure, scale from SI to the printed unit
 FIGURES = [
@@ -50,21 +58,70 @@ FIGURES = [
     ("C_KICK_F", "c_kick_ff", 1e15),
     ("C_LOAD_F", "c_load_pf", 1e12),
     ("GBW_HZ", "gbw_mhz", 1e-6),
-    ("A0_DB", "a0_db", 1.0),
     ("SLEW_RISE_V_S", "slew_rise_v_us", 1e-6),
     ("SLEW_FALL_V_S", "slew_fall_v_us", 1e-6),
-    ("I_SOURCE_A", "i_source_ua", 1e6),
+    ("C_MILLER_F", "c_miller_ff", 1e15),
+    ("R_ZERO_OHM", "r_zero_kohm", 1e-3),
+    ("C_Y_F", "c_y_ff", 1e15),
+    ("G_Y_S", "g_y_ns", 1e9),
+    ("Y_LOW_V", "y_low_v", 1.0),
+    ("Y_HIGH_V", "y_high_v", 1.0),
+    ("C_OUTPUT_F", "c_output_ff", 1e15),
+    ("SECOND_SPEC_A", "second_spec_ua", 1e6),
+    ("SECOND_THRESHOLD_V", "second_threshold_v", 1.0),
+    ("SECOND_SLOPE_V", "second_slope_mv", 1e3),
     ("I_SINK_A", "i_sink_ua", 1e6),
+    ("SINK_EARLY_V", "sink_early_v", 1.0),
     ("V_OUT_LOW", "v_out_low_v", 1.0),
     ("V_OUT_HIGH", "v_out_high_v", 1.0),
+    ("THERMAL_V", "thermal_mv", 1e3),
+    ("TAIL_POWER", "tail_power", 1.0),
+    ("GBW_POWER", "gbw_power", 1.0),
+    ("G_Y_POWER", "g_y_power", 1.0),
+    ("SINK_POWER", "sink_power", 1.0),
+    ("Y_LOW_DECADE_V", "y_low_decade_mv", 1e3),
     ("CLAMP_KNEE_POS_V", "clamp_knee_pos_v", 1.0),
     ("CLAMP_KNEE_NEG_V", "clamp_knee_neg_v", 1.0),
     ("CLAMP_DECADE_POS_V", "clamp_decade_pos_mv", 1e3),
     ("CLAMP_DECADE_NEG_V", "clamp_decade_neg_mv", 1e3),
+    ("CLAMP_PULL_POS_V", "clamp_pull_pos_mv", 1e3),
+    ("CLAMP_PULL_NEG_V", "clamp_pull_neg_mv", 1e3),
+    ("CLAMP_REPLICA_POWER", "clamp_replica_power", 1.0),
     ("CMP_HYST_V", "cmp_hyst_mv", 1e3),
     ("CMP_OFFSET_V", "cmp_offset_mv", 1e3),
     ("CMP_DELAY_S", "cmp_delay_us", 1e6),
 ]
+
+# Figures of each bias scale's block runs that the laws rest on, printed for
+# the full and the quarter bias
+SCALE_FIGURES = [
+    ("OPEN_RISE_V_S", "open_loop_rise_v_us", 1e-6),
+    ("OPEN_FALL_V_S", "open_loop_fall_v_us", 1e-6),
+    ("SLEW_RISE_V_S", "slew_rise_v_us", 1e-6),
+    ("SLEW_FALL_V_S", "slew_fall_v_us", 1e-6),
+    ("TAIL_RISE_A", "tail_rise_ua", 1e6),
+    ("TAIL_FALL_A", "tail_fall_ua", 1e6),
+    ("GBW_HZ", "gbw_mhz", 1e-6),
+    ("A0_DB", "a0_db", 1.0),
+    ("C_MILLER_F", "c_miller_ff", 1e15),
+    ("G_Y_S", "g_y_ns", 1e9),
+    ("Y_LOW_V", "y_low_v", 1.0),
+    ("Y_HIGH_V", "y_high_v", 1.0),
+    ("I_SINK_A", "i_sink_ua", 1e6),
+    ("RECOVERY_S", "recovery_us", 1e6),
+    ("TAP_POS_V", "tap_pos_v", 1.0),
+    ("TAP_NEG_V", "tap_neg_v", 1.0),
+    ("REPLICA_POS_A", "clamp_replica_pos_ua", 1e6),
+    ("REPLICA_NEG_A", "clamp_replica_neg_ua", 1e6),
+    ("CLAMP_KNEE_POS_V", "clamp_knee_pos_v", 1.0),
+    ("CLAMP_KNEE_NEG_V", "clamp_knee_neg_v", 1.0),
+    ("CLAMP_DECADE_POS_V", "clamp_decade_pos_mv", 1e3),
+    ("CLAMP_DECADE_NEG_V", "clamp_decade_neg_mv", 1e3),
+]
+
+# The open loop of the slew run on the model's amplifier, each scale
+AMPLIFIER_BENCH = "benches/model_amplifier_tb.sv"
+AMPLIFIER_TOP = "model_amplifier_tb"
 
 
 class FitError(Exception):
@@ -143,31 +200,87 @@ def clamp_fit(volts, currents):
     return fit
 
 
-def resample(t, v, start, stop, step):
-    """v on an even grid from start to stop."""
-    if start < t[0] or stop > t[-1] or stop <= start:
-        raise waveform.MeasureError("window %g to %g lies outside the run" % (start, stop))
-    grid = []
-    index = 0
-    count = int(round((stop - start) / step))
-    for k in range(count + 1):
-        when = start + k * step
-        while index < len(t) - 2 and t[index + 1] < when:
-            index += 1
-        ta, tb = t[index], t[index + 1]
-        grid.append(v[index] if tb == ta else v[index] + (v[index + 1] - v[index]) * (when - ta) / (tb - ta))
-    return grid
+def slope_between(t, v, start, first, second):
+    """Mean slope from the first crossing of one level after start to the next crossing of a
+    second level, positive V/s. The output rises when second lies above first."""
+    rising = second > first
+    begin = waveform.first_crossing(t, v, first, start, rising=rising)
+    end = waveform.first_crossing(t, v, second, begin, rising=rising) if begin is not None else None
+    if begin is None or end is None:
+        raise waveform.MeasureError("the output never moves %s from %.4g V to %.4g V after %g s"
+                                    % ("up" if rising else "down", first, second, start))
+    return abs(second - first) / (end - begin)
 
 
-def largest_slope(t, v, start, stop, rising, window=SLOPE_WINDOW):
-    """Largest slope in the given direction, each taken over window, positive V/s."""
-    step = window / 10
-    grid = resample(t, v, start, stop, step)
-    sign = 1 if rising else -1
-    best = max(sign * (b - a) for a, b in zip(grid, grid[10:])) / window
-    if best <= 0:
-        raise waveform.MeasureError("the output never moves %s" % ("up" if rising else "down"))
-    return best
+def slew_fit(t, out, y, vcm):
+    """Slew each way across the windows about vcm, the range of y over the run, and the time the
+    output takes to rise RECOVERY_RISE from its lower rail once the rising step comes."""
+    fall = slope_between(t, out, model_decks.SLEW_DOWN, vcm + SLEW_FALL_WINDOW[0], vcm + SLEW_FALL_WINDOW[1])
+    rise = slope_between(t, out, model_decks.SLEW_UP, vcm + SLEW_RISE_WINDOW[0], vcm + SLEW_RISE_WINDOW[1])
+    bottom = waveform.value_at(t, out, model_decks.SLEW_UP)
+    left = waveform.first_crossing(t, out, bottom + RECOVERY_RISE, model_decks.SLEW_UP, rising=True)
+    if left is None:
+        raise waveform.MeasureError("the output never leaves its lower rail")
+    held = [value for when, value in zip(t, y) if model_decks.SLEW_DOWN < when < model_decks.SLEW_UP]
+    return {"OPEN_RISE_V_S": rise, "OPEN_FALL_V_S": fall, "Y_LOW_V": min(y), "Y_HIGH_V": max(held),
+            "RECOVERY_S": left - model_decks.SLEW_UP}
+
+
+def steered(slope, miller, gbw):
+    """Slew of the whole tail current into the Miller capacitor, from the slope of the open loop,
+    whose first stage the step leaves a little short of fully steered: I tanh(step gm / I) = C slope."""
+    gm = 2 * math.pi * gbw * miller
+    current = miller * slope
+    for _ in range(20):
+        current = miller * slope / math.tanh(model_decks.SLEW_STEP * gm / current)
+    return current / miller
+
+
+def channel(vsg, threshold, slope):
+    """ln^2(1 + e^u) of the second stage's law, weak to strong inversion."""
+    u = (vsg - threshold) / (2 * slope)
+    soft = u if u > 30 else math.log1p(math.exp(u))
+    return soft * soft
+
+
+def second_stage_fit(vsg, currents):
+    """SECOND_SPEC_A ln^2(1 + exp((vsg - SECOND_THRESHOLD_V) / (2 SECOND_SLOPE_V))) by least squares on
+    the logarithm of the current, on a grid that narrows about its best point."""
+    points = [(v, i) for v, i in zip(vsg, currents) if i > 0]
+    if len(points) < 8:
+        raise FitError("the second stage's sweep has %d usable points" % len(points))
+
+    def cost(threshold, slope):
+        residues = [math.log(i) - math.log(channel(v, threshold, slope)) for v, i in points]
+        spec = sum(residues) / len(residues)
+        return sum((r - spec) ** 2 for r in residues), math.exp(spec)
+
+    centre, span = (0.4, 0.05), (0.6, 0.04)
+    for _ in range(6):
+        grid = [(centre[0] + span[0] * a / 10, max(5e-3, centre[1] + span[1] * b / 10))
+                for a in range(-10, 11) for b in range(-10, 11)]
+        centre = min(grid, key=lambda pair: cost(*pair)[0])
+        span = (span[0] / 4, span[1] / 4)
+    error, spec = cost(*centre)
+    return {"SECOND_SPEC_A": spec, "SECOND_THRESHOLD_V": centre[0], "SECOND_SLOPE_V": centre[1],
+            "SECOND_RMS_ERROR": math.sqrt(error / len(points))}
+
+
+def current_at(volts, currents, where):
+    """|current| at a voltage of the clamp sweep, interpolated on a log scale."""
+    for k in range(1, len(volts)):
+        if volts[k - 1] <= where <= volts[k]:
+            a, b = abs(currents[k - 1]), abs(currents[k])
+            share = (where - volts[k - 1]) / (volts[k] - volts[k - 1])
+            return math.exp(math.log(a) + share * (math.log(b) - math.log(a)))
+    raise FitError("%.4g V lies outside the clamp sweep" % where)
+
+
+def power_law(full, quarter):
+    """Exponent p of x(s) = x(1) s^p through the full and the quarter bias."""
+    if full <= 0 or quarter <= 0:
+        raise FitError("a current of the power law is not positive")
+    return math.log(quarter / full) / math.log(1.0 / model_decks.DIVIDER)
 
 
 def comparator_fit(t, difference, out, vdd):
@@ -216,39 +329,130 @@ def capacitance(columns, name):
     return value
 
 
-def block_fit(env):
-    """Every parameter of the model but the code, from the block decks."""
+def scale_fit(env, bias, suffix):
+    """The amplifier's and the clamp's figures on one bias cell."""
     folder = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
-    fit = {"VDD": vdd, "C_LOAD_F": C_LOAD}
-
-    log = run_deck(folder, "model_blocks", model_decks.blocks_deck(env))
+    log = run_deck(folder, "model_scale" + suffix, model_decks.scale_deck(env, bias, suffix))
     found = simulate.figures(log)
-    for name in ["vcm_v", "r_ohm", "v_out_high_v", "v_out_low_v", "i_source_ua", "i_sink_ua"]:
+    for name in ["vcm_v", "i_sink_ua", "tap_pos_v", "tap_neg_v"]:
         if name not in found:
-            raise FitError("no %s in model_blocks.log" % name)
-    fit["VCM"] = found["vcm_v"][0]
-    fit["R_OHM"] = found["r_ohm"][0]
-    fit["V_OUT_HIGH"] = found["v_out_high_v"][0]
-    fit["V_OUT_LOW"] = found["v_out_low_v"][0]
-    fit["I_SOURCE_A"] = found["i_source_ua"][0] * 1e-6
-    fit["I_SINK_A"] = found["i_sink_ua"][0] * 1e-6
-    if fit["R_OHM"] <= 0 or fit["I_SOURCE_A"] <= 0 or fit["I_SINK_A"] <= 0:
-        raise FitError("resistor or output stage reads the wrong sign")
-    if not fit["V_OUT_LOW"] < fit["VCM"] < fit["V_OUT_HIGH"]:
-        raise FitError("output range %.4g V to %.4g V does not hold vcm" % (fit["V_OUT_LOW"], fit["V_OUT_HIGH"]))
+            raise FitError("no %s in model_scale%s.log" % (name, suffix))
+    vcm = found["vcm_v"][0]
+    fit = {"I_SINK_A": found["i_sink_ua"][0] * 1e-6, "TAP_POS_V": found["tap_pos_v"][0],
+           "TAP_NEG_V": found["tap_neg_v"][0]}
+    if fit["I_SINK_A"] <= 0:
+        raise FitError("the sink reads %.4g A" % fit["I_SINK_A"])
 
-    sweep = simulate.read_table(os.path.join(folder, "model_clamp.txt"))
-    fit.update(clamp_fit(sweep[next(iter(sweep))], sweep["iclamp"]))
+    # Clamp, and its replicas' current where the output reaches their taps
+    sweep = simulate.read_table(os.path.join(folder, "model_clamp%s.txt" % suffix))
+    volts = sweep[next(iter(sweep))]
+    fit.update(clamp_fit(volts, sweep["iclamp"]))
+    fit["REPLICA_POS_A"] = current_at(volts, sweep["iclamp"], fit["TAP_POS_V"] - vcm)
+    fit["REPLICA_NEG_A"] = current_at(volts, sweep["iclamp"], fit["TAP_NEG_V"] - vcm)
 
-    ac = simulate.read_table(os.path.join(folder, "model_ac.txt"))
-    low = complex(ac_point(ac, "gain_re", model_decks.GAIN_HZ), ac_point(ac, "gain_im", model_decks.GAIN_HZ))
-    high = complex(ac_point(ac, "gain_re", model_decks.GBW_HZ), ac_point(ac, "gain_im", model_decks.GBW_HZ))
+    # Sink against its drain, by least squares about vcm
+    sink = simulate.read_table(os.path.join(folder, "model_sink%s.txt" % suffix))
+    offsets, currents = sink[next(iter(sink))], sink["isink"]
+    middle_v = sum(offsets) / len(offsets)
+    middle_i = sum(currents) / len(currents)
+    slope = sum((v - middle_v) * (i - middle_i) for v, i in zip(offsets, currents)) / \
+        sum((v - middle_v) ** 2 for v in offsets)
+    if slope <= 0:
+        raise FitError("the sink current does not rise with its drain")
+    fit["SINK_EARLY_V"] = fit["I_SINK_A"] / slope
+
+    # Open loop
+    gain = simulate.read_table(os.path.join(folder, "model_gain%s.txt" % suffix))
+    low = complex(ac_point(gain, "gain_re", model_decks.GAIN_HZ), ac_point(gain, "gain_im", model_decks.GAIN_HZ))
+    high = complex(ac_point(gain, "gain_re", model_decks.GBW_HZ), ac_point(gain, "gain_im", model_decks.GBW_HZ))
     if abs(low) <= 1 or abs(high) >= abs(low):
         raise FitError("open-loop gain %.4g at %g Hz and %.4g at %g Hz" % (abs(low), model_decks.GAIN_HZ,
                                                                            abs(high), model_decks.GBW_HZ))
     fit["A0_DB"] = 20 * math.log10(abs(low))
     fit["GBW_HZ"] = model_decks.GBW_HZ * abs(high)
+
+    # Node y and the output at rest
+    nodes = simulate.read_table(os.path.join(folder, "model_nodes%s.txt" % suffix))
+    omega = 2 * math.pi * model_decks.CAP_HZ
+    fit["C_MILLER_F"] = ac_point(nodes, "miller", model_decks.CAP_HZ) / omega
+    fit["C_Y_F"] = ac_point(nodes, "y_im", model_decks.CAP_HZ) / omega - fit["C_MILLER_F"]
+    fit["G_Y_S"] = ac_point(nodes, "y_re", model_decks.CAP_HZ)
+    fit["C_OUTPUT_F"] = ac_point(nodes, "out_im", model_decks.CAP_HZ) / omega - fit["C_MILLER_F"]
+    if fit["C_MILLER_F"] <= 0 or fit["C_Y_F"] <= 0 or fit["G_Y_S"] <= 0:
+        raise FitError("node y reads %.4g F, %.4g S and a Miller capacitor of %.4g F"
+                       % (fit["C_Y_F"], fit["G_Y_S"], fit["C_MILLER_F"]))
+
+    # Slew and y's range of the open loop
+    run_deck(folder, "model_slew" + suffix, model_decks.slew_deck(env, bias, suffix))
+    slew = simulate.read_table(os.path.join(folder, "model_slew%s.txt" % suffix))
+    fit.update(slew_fit(slew["time"], slew["v(out)"], slew["v(y)"], vcm))
+    for side in ("RISE", "FALL"):
+        fit["SLEW_%s_V_S" % side] = steered(fit["OPEN_%s_V_S" % side], fit["C_MILLER_F"], fit["GBW_HZ"])
+        fit["TAIL_%s_A" % side] = fit["SLEW_%s_V_S" % side] * fit["C_MILLER_F"]
+
+    # Second stage, from the gate sweep
+    second = simulate.read_table(os.path.join(folder, "model_second%s.txt" % suffix))
+    vdd = float(env["SIGNOFF_VDD"])
+    top = max(i + fit["I_SINK_A"] for y, i in zip(second[next(iter(second))], second["isecond"])
+              if y >= fit["Y_LOW_V"])
+    vsg, currents = [], []
+    for y, i in zip(second[next(iter(second))], second["isecond"]):
+        if y >= fit["Y_LOW_V"] and SECOND_LOW_SHARE * fit["I_SINK_A"] <= i + fit["I_SINK_A"] <= top:
+            vsg.append(vdd - y)
+            currents.append(i + fit["I_SINK_A"])
+    fit.update(second_stage_fit(vsg, currents))
+    return fit
+
+
+def laws(full, quarter):
+    """Each quantity's law against its bias scale, through the full and the quarter bias."""
+    law = {}
+    # The model keeps the full-bias Miller capacitor, so the tail's law carries the slew and the
+    # first stage's transconductance the GBW
+    slews = [(full["SLEW_%s_V_S" % side], quarter["SLEW_%s_V_S" % side]) for side in ("RISE", "FALL")]
+    law["TAIL_POWER"] = sum(power_law(a, b) for a, b in slews) / 2
+    law["GBW_POWER"] = power_law(full["GBW_HZ"], quarter["GBW_HZ"])
+    law["G_Y_POWER"] = power_law(full["G_Y_S"], quarter["G_Y_S"])
+    law["SINK_POWER"] = power_law(full["I_SINK_A"], quarter["I_SINK_A"])
+    law["Y_LOW_DECADE_V"] = (quarter["Y_LOW_V"] - full["Y_LOW_V"]) / math.log10(1.0 / model_decks.DIVIDER)
+
+    # The replica current's law, and the pull in proportion to it that puts the knee where the
+    # quarter-bias run finds it. The pull that the taps themselves show is kept beside it.
+    law["CLAMP_REPLICA_POWER"] = sum(power_law(full["REPLICA_%s_A" % side], quarter["REPLICA_%s_A" % side])
+                                     for side in ("POS", "NEG")) / 2
+    share = (1.0 / model_decks.DIVIDER) ** law["CLAMP_REPLICA_POWER"]
+    for side, toward in (("POS", -1), ("NEG", 1)):
+        moved = quarter["CLAMP_KNEE_%s_V" % side] - full["CLAMP_KNEE_%s_V" % side]
+        law["CLAMP_PULL_%s_V" % side] = (moved + full["CLAMP_DECADE_%s_V" % side] * math.log10(share)) / (1 - share)
+        replica = quarter["REPLICA_%s_A" % side] / full["REPLICA_%s_A" % side]
+        law["TAP_PULL_%s_V" % side] = toward * (full["TAP_%s_V" % side] - quarter["TAP_%s_V" % side]) / (1 - replica)
+    return law
+
+
+def block_fit(env):
+    """Every parameter of the model but the code, from the block decks at full and quarter bias."""
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    fit = {"VDD": vdd, "C_LOAD_F": C_LOAD,
+           "THERMAL_V": BOLTZMANN_OVER_CHARGE * (float(env["SIGNOFF_TEMP"]) + 273.15)}
+
+    log = run_deck(folder, "model_blocks", model_decks.blocks_deck(env))
+    found = simulate.figures(log)
+    for name in ["vcm_v", "r_ohm", "r_zero_ohm", "v_out_high_v", "v_out_low_v", "i_source_ua"]:
+        if name not in found:
+            raise FitError("no %s in model_blocks.log" % name)
+    fit["VCM"] = found["vcm_v"][0]
+    fit["R_OHM"] = found["r_ohm"][0]
+    fit["R_ZERO_OHM"] = found["r_zero_ohm"][0]
+    fit["V_OUT_HIGH"] = found["v_out_high_v"][0]
+    fit["V_OUT_LOW"] = found["v_out_low_v"][0]
+    fit["I_SOURCE_A"] = found["i_source_ua"][0] * 1e-6
+    if fit["R_OHM"] <= 0 or fit["R_ZERO_OHM"] <= 0:
+        raise FitError("a resistor reads the wrong sign")
+    if not fit["V_OUT_LOW"] < fit["VCM"] < fit["V_OUT_HIGH"]:
+        raise FitError("output range %.4g V to %.4g V does not hold vcm" % (fit["V_OUT_LOW"], fit["V_OUT_HIGH"]))
+
+    ac = simulate.read_table(os.path.join(folder, "model_ac.txt"))
     fit["C_FIXED_F"] = capacitance(ac, "cap_low")
     fit["C_LSB_F"] = (capacitance(ac, "cap_high") - fit["C_FIXED_F"]) / 63
     if fit["C_LSB_F"] <= 0:
@@ -260,17 +464,39 @@ def block_fit(env):
     fit["C_SUM_CODE0_F"] = shared + capacitance(ac, "sum_low")
     fit["C_SUM_CODE63_F"] = shared + capacitance(ac, "sum_high")
 
-    run_deck(folder, "model_slew", model_decks.slew_deck(env))
-    slew = simulate.read_table(os.path.join(folder, "model_slew.txt"))
-    fit["SLEW_RISE_V_S"] = largest_slope(slew["time"], slew["v(out)"], model_decks.SLEW_UP,
-                                         model_decks.SLEW_UP + SLEW_SPAN, True)
-    fit["SLEW_FALL_V_S"] = largest_slope(slew["time"], slew["v(out)"], model_decks.SLEW_DOWN,
-                                         model_decks.SLEW_DOWN + SLEW_SPAN, False)
+    full = scale_fit(env, "bias", "")
+    quarter = scale_fit(env, "bias_quarter", "_quarter")
+    for name in ["GBW_HZ", "SLEW_RISE_V_S", "SLEW_FALL_V_S", "C_MILLER_F", "C_Y_F", "G_Y_S", "Y_LOW_V", "Y_HIGH_V",
+                 "C_OUTPUT_F", "SECOND_SPEC_A", "SECOND_THRESHOLD_V", "SECOND_SLOPE_V", "I_SINK_A", "SINK_EARLY_V",
+                 "CLAMP_KNEE_POS_V", "CLAMP_KNEE_NEG_V", "CLAMP_DECADE_POS_V", "CLAMP_DECADE_NEG_V"]:
+        fit[name] = full[name]
+    fit.update(laws(full, quarter))
+    fit["SCALES"] = {"": full, "_quarter": quarter}
 
     run_deck(folder, "model_comparator", model_decks.comparator_deck(env))
     comparator = simulate.read_table(os.path.join(folder, "model_comparator.txt"))
     fit.update(comparator_fit(comparator["time"], comparator["input"], comparator["v(cmp)"], vdd))
     return fit
+
+
+def model_amplifier(env, fit, scale):
+    """Slew, y's range and recovery of the model's amplifier in the open loop of the slew run."""
+    settings = dict(model_parameters(fit, 0), BIAS_SCALE=scale, STEP_S=10e-9, LOAD_F=model_decks.SLEW_LOAD,
+                    STEP_V=model_decks.SLEW_STEP, UP_S=model_decks.SLEW_UP, DOWN_S=model_decks.SLEW_DOWN,
+                    STOP_S=model_decks.SLEW_STOP)
+    try:
+        lines = model_sim.run(AMPLIFIER_TOP, os.path.basename(AMPLIFIER_BENCH), settings,
+                              os.path.join(env["SIGNOFF_DIR"], "model_amplifier%g" % scale))
+    except model_sim.ModelError as error:
+        raise simulate.SimulationError(str(error))
+    t, out, y = [], [], []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "wave":
+            t.append(float(fields[1]))
+            out.append(float(fields[2]))
+            y.append(float(fields[3]))
+    return slew_fit(t, out, y, fit["VCM"])
 
 
 def run_deck(folder, stem, text, source_stepping=False):
@@ -349,7 +575,24 @@ def main():
         print("c_sum_code%d_ff = %.6g" % (code, c_sum(fit, code) * 1e15))
     print("cmp_delay_rise_us = %.6g" % (fit["CMP_DELAY_RISE_S"] * 1e6))
     print("cmp_delay_fall_us = %.6g" % (fit["CMP_DELAY_FALL_S"] * 1e6))
+    print("i_source_ua = %.6g" % (fit["I_SOURCE_A"] * 1e6))
+    print("second_fit_rms = %.4g" % fit["SCALES"][""]["SECOND_RMS_ERROR"])
+    printed = set(figure for _, figure, _ in FIGURES)
+    for prefix, suffix in (("", ""), ("quarter_", "_quarter")):
+        for name, figure, scale in SCALE_FIGURES:
+            if prefix or figure not in printed:
+                print("%s%s = %.6g" % (prefix, figure, fit["SCALES"][suffix][name] * scale))
+    for side in ("POS", "NEG"):
+        print("clamp_tap_pull_%s_mv = %.6g" % (side.lower(), fit["TAP_PULL_%s_V" % side] * 1e3))
     timing = ["block runs %.0f s" % (time.time() - started)]
+
+    # The model's amplifier in the slew run's open loop, against the transistors' figures above
+    started = time.time()
+    for prefix, scale in (("", 1.0), ("quarter_", 1.0 / model_decks.DIVIDER)):
+        check = model_amplifier(env, fit, scale)
+        for name, figure, unit in SCALE_FIGURES[:2] + [("Y_LOW_V", "y_low_v", 1.0), ("RECOVERY_S", "recovery_us", 1e6)]:
+            print("%smodel_%s = %.6g" % (prefix, figure, check[name] * unit))
+    timing.append("model's amplifier %.0f s" % (time.time() - started))
 
     transistors = {}
     for code in CODES:

@@ -8,8 +8,11 @@ CAP_HZ = 10e3
 GBW_HZ = 100e3
 
 OVERDRIVE = 0.1
-STEP = 0.4
 KICK_AT = 20e-6
+
+# The quarter-bias runs divide the whole bias through a constant-gm resistor
+# this many times longer
+DIVIDER = 4
 
 # Comparator input timeline: a slow triangle for the trip points, then
 # ramps at 20 mV/us for the delays
@@ -23,14 +26,92 @@ FAST_UP = 1000e-6
 FAST_DOWN = 1050e-6
 COMPARATOR_STOP = 1080e-6
 
-# Slew steps of the follower
-SLEW_UP = 2e-6
-SLEW_DOWN = 12e-6
-SLEW_STOP = 22e-6
+# Differential steps of the open loop, each half of this about vcm, so that
+# the input common mode stays where the integrators hold it. The falling step
+# drives the output to its lower rail and y to its upper one, as a sink run
+# short does; the rising one shows how long y takes to come back.
+SLEW_STEP = 0.15
+SLEW_DOWN = 2e-6
+SLEW_UP = 20e-6
+SLEW_STOP = 50e-6
 SLEW_EDGE = 10e-9
+SLEW_LOAD = 0.1e-12
+
+# Second stage's gate swept with the output held at vcm
+Y_STEP = 0.005
+
+# Sink swept about vcm with its second stage off
+SINK_SPAN = 0.3
 
 RESISTOR = " rhigh w=1u l=169u"
+ZERO_RESISTOR = " rhigh w=0.5u l=45u"
 LEAD_CAP = " cap_cmim w=18.2u l=18.2u"
+
+
+class DeckError(Exception):
+    pass
+
+
+# Bench copies of the cells, written into the deck text and never into the product
+
+def subcircuit(text, name):
+    """The lines of one subcircuit of a netlist, from its .subckt line to its .ends line."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise DeckError("the netlist holds %d subcircuits named %s" % (len(starts), name))
+    for end in range(starts[0] + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return lines[starts[0]:end + 1]
+    raise DeckError("subcircuit %s has no .ends" % name)
+
+
+def _renamed(lines, name, pins=""):
+    head = lines[0].split()
+    return [" ".join([head[0], name] + head[2:]) + pins] + lines[1:-1] + [".ends " + name]
+
+
+def _length(field):
+    """Microns of an l= field, with the SPICE scale suffixes the netlists use."""
+    value = field.split("=", 1)[1].lower()
+    for suffix, scale in (("meg", 1e12), ("m", 1e3), ("u", 1.0), ("n", 1e-3)):
+        if value.endswith(suffix):
+            return float(value[:-len(suffix)]) * scale
+    return float(value) * 1e6
+
+
+def divided_bias(netlist, divider, name):
+    """The bias cell renamed, with the rhigh path from vdd to degen (the constant-gm resistor,
+    one device on the schematic and its segments once extracted) made divider times longer."""
+    lines = subcircuit(netlist, "bias")
+    segments = {}
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 4 and fields[4] == "rhigh" and "w=0.5u" in fields:
+            segments[k] = (fields[1], fields[2])
+    path, node, used = [], "vdd", set()
+    while node != "degen":
+        step = [k for k, ends in segments.items() if node in ends and k not in used]
+        if len(step) != 1:
+            raise DeckError("the bias cell's constant-gm resistor is no single rhigh path from vdd to degen")
+        used.add(step[0])
+        path.append(step[0])
+        a, b = segments[step[0]]
+        node = b if a == node else a
+    for k in path:
+        fields = lines[k].split()
+        index = next(i for i, field in enumerate(fields) if field.startswith("l="))
+        fields[index] = "l=%gu" % (_length(fields[index]) * divider)
+        lines[k] = " ".join(fields)
+    return "\n".join(_renamed(lines, name)) + "\n"
+
+
+def probed_amplifier(netlist):
+    """The amplifier renamed ota_probe, with its first stage's output y as a seventh pin."""
+    lines = subcircuit(netlist, "ota")
+    if not any("y" in line.split()[1:5] for line in lines[1:-1] if line[:1].lower() == "x"):
+        raise DeckError("the amplifier has no node y")
+    return "\n".join(_renamed(lines, "ota_probe", " y")) + "\n"
 
 
 def _head(title, env):
@@ -66,8 +147,8 @@ def _array(instance, out, total, tag):
 
 
 def blocks_deck(env):
-    """Operating points, the clamp sweep and the AC runs."""
-    body = _head("Model fit: operating points, clamp sweep and AC runs", env)
+    """Operating points and AC runs of the parts that do not move with the bias."""
+    body = _head("Model fit: resistors, output range, trim arrays and summing-node loads", env)
     body += """
 * Bias cell and its vcm, buffered for the fixtures
 xbias vcm vbn vgn vgp vdd 0 bias
@@ -79,34 +160,21 @@ vrbottom rbottom cm {minus_overdrive}
 vrsense rtop rsense 0
 {resistor}
 
+* The amplifier's nulling resistor, 0.1 V about vcm
+vztop ztop cm {overdrive}
+vzsense ztop zsense 0
+xzero zsense cm 0{zero}
+
 * Output range, unloaded, input overdriven each way
 vhigh_in high_in cm {overdrive}
 xhigh high_in cm high_out vbn vdd 0 ota
 vlow_in low_in cm {minus_overdrive}
 xlow low_in cm low_out vbn vdd 0 ota
 
-* Output stage current, output held at vcm
+* Output held at vcm, input overdriven upward
 vsource_in source_in cm {overdrive}
 xsource source_in cm source_out vbn vdd 0 ota
 vsource_out source_out cm 0
-vsink_in sink_in cm {minus_overdrive}
-xsink sink_in cm sink_out vbn vdd 0 ota
-vsink_out sink_out cm 0
-
-* Clamp, gates from the bias cell, sum held at vcm and out swept
-vclamp_out clamp_out cm 0
-vclamp_sum clamp_sum cm 0
-xclamp clamp_out clamp_sum vgn vgp vdd 0 clamp
-
-* Open loop in operation, with its own bias. The DC loop closes through
-* 1 Gohm and 1 F, and the output carries one core resistor to vcm.
-xbias_gain gain_vcm gain_vbn gain_vgn gain_vgp vdd 0 bias
-egain_cm gain_cm 0 gain_vcm 0 1
-vgain gain_in gain_cm dc 0 ac 1
-xgain gain_in gain_fb gain_out gain_vbn vdd 0 ota
-rgain gain_out gain_fb 1g
-cgain gain_fb 0 1
-{gain_load}
 
 * Summing-node load, with its own bias. The amplifier's output and the far
 * end of its DC loop sit on 1 F, so only its inverting input moves.
@@ -150,22 +218,17 @@ set wr_singlescale
 op
 let vcm_v = v(vcm)
 let r_ohm = ({overdrive} - {minus_overdrive})/i(vrsense)
+let r_zero_ohm = {overdrive}/i(vzsense)
 let v_out_high_v = v(high_out)
 let v_out_low_v = v(low_out)
 let i_source_ua = 1e6*i(vsource_out)
-let i_sink_ua = -1e6*i(vsink_out)
 echo "vcm_v = $&vcm_v"
 echo "r_ohm = $&r_ohm"
+echo "r_zero_ohm = $&r_zero_ohm"
 echo "v_out_high_v = $&v_out_high_v"
 echo "v_out_low_v = $&v_out_low_v"
 echo "i_source_ua = $&i_source_ua"
-echo "i_sink_ua = $&i_sink_ua"
-dc vclamp_out -0.5 0.5 0.002
-let iclamp = i(vclamp_sum)
-wrdata model_clamp.txt iclamp
 ac dec 1 {gain_hz} {gbw_hz}
-let gain_re = real(v(gain_out))
-let gain_im = imag(v(gain_out))
 let sum_ota = -imag(i(vsum_in))
 let sum_clamp = -imag(i(vload_sum))
 let sum_low = -imag(i(vtrim_low_sum))
@@ -173,12 +236,11 @@ let sum_high = -imag(i(vtrim_high_sum))
 let cap_low = imag(i(vcap_low_sum))
 let cap_high = imag(i(vcap_high_sum))
 let lead = imag(i(vlead_bottom))
-wrdata model_ac.txt gain_re gain_im sum_ota sum_clamp sum_low sum_high cap_low cap_high lead
+wrdata model_ac.txt sum_ota sum_clamp sum_low sum_high cap_low cap_high lead
 .endc
 .end
 """.format(overdrive=OVERDRIVE, minus_overdrive=-OVERDRIVE,
-           resistor=_resistor("rtest", "rsense", "rbottom"),
-           gain_load=_resistor("rgain", "gain_out", "gain_cm"),
+           resistor=_resistor("rtest", "rsense", "rbottom"), zero=ZERO_RESISTOR,
            drivers_low=_drivers("low", "0"), drivers_high=_drivers("high", "{vdd}"),
            array_low=_array("cap_low", "cap_low_out", "cap_low_sum", "low"),
            array_high=_array("cap_high", "cap_high_out", "cap_high_sum", "high"),
@@ -188,27 +250,140 @@ wrdata model_ac.txt gain_re gain_im sum_ota sum_clamp sum_low sum_high cap_low c
     return body
 
 
-def slew_deck(env):
-    """The amplifier as a unity-gain follower with 0.1 pF, 0.4 V steps about vcm."""
-    half = STEP / 2
-    body = _head("Model fit: slew rate of the amplifier as a follower", env)
+def _copies(env, bias):
+    """The probed amplifier, and the divided bias cell when the run asks for it."""
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    text = "\n* Bench copies of the extracted cells\n" + probed_amplifier(netlist)
+    if bias != "bias":
+        text += divided_bias(netlist, DIVIDER, bias)
+    return text
+
+
+def scale_deck(env, bias, suffix):
+    """The amplifier's and the clamp's operating points, sweeps and AC runs on one bias cell."""
+    body = _head("Model fit: amplifier and clamp on %s" % bias, env)
+    body += _copies(env, bias)
     body += """
-xbias vcm vbn vgn vgp vdd 0 bias
+* Bias cell and its vcm, buffered for the fixtures
+xbias vcm vbn vgn vgp vdd 0 {bias}
 ecm cm 0 vcm 0 1
-vstep step cm pwl(0 {low} {up} {low} {up_end} {high} {down} {high} {down_end} {low})
-xfollower step out out vbn vdd 0 ota
-cout out 0 0.1p
+
+* Sink, output held at vcm and input overdriven downward
+vsink_in sink_in cm {minus_overdrive}
+xsink sink_in cm sink_out vbn vdd 0 ota
+vsink_out sink_out cm 0
+
+* Clamp, gates from the bias cell, sum held at vcm and out swept
+vclamp_out clamp_out cm 0
+vclamp_sum clamp_sum cm 0
+xclamp clamp_out clamp_sum vgn vgp vdd 0 clamp
+
+* Second stage, its gate y held and swept with the output at vcm
+xsecond cm cm second_out vbn vdd 0 second_y ota_probe
+vsecond_out second_out cm 0
+vsecond_y second_y 0 0
+
+* Open loop in operation, with its own bias. The DC loop closes through
+* 1 Gohm and 1 F, and the output carries one core resistor to vcm.
+xbias_gain gain_vcm gain_vbn gain_vgn gain_vgp vdd 0 {bias}
+egain_cm gain_cm 0 gain_vcm 0 1
+vgain gain_in gain_cm dc 0 ac 1
+xgain gain_in gain_fb gain_out gain_vbn vdd 0 ota
+rgain gain_out gain_fb 1g
+cgain gain_fb 0 1
+{gain_load}
+
+* Node y at rest, driven by a current with the output on 1 F through a sense
+* source, and each with its own bias: the output's own capacitance is read
+* the same way with y on 1 F.
+xbias_y y_vcm y_vbn y_vgn y_vgp vdd 0 {bias}
+ey_cm y_cm 0 y_vcm 0 1
+xy y_cm y_fb y_out y_vbn vdd 0 y_node ota_probe
+ry y_out y_fb 1g
+cy_fb y_fb 0 1
+vy_out y_out y_out_cap 0
+cy_out y_out_cap 0 1
+iy 0 y_node dc 0 ac 1
+xbias_o o_vcm o_vbn o_vgn o_vgp vdd 0 {bias}
+eo_cm o_cm 0 o_vcm 0 1
+xo o_cm o_fb o_out o_vbn vdd 0 o_y ota_probe
+ro o_out o_fb 1g
+co_fb o_fb 0 1
+co_y o_y 0 1
+io 0 o_out dc 0 ac 1
 
 .control
 set wr_vecnames
 set wr_singlescale
-save out step
-tran 2n {stop} 0 5n
-wrdata model_slew.txt v(out) v(step)
+op
+let vcm_v = v(vcm)
+let i_sink_ua = -1e6*i(vsink_out)
+let tap_neg_v = v(xbias.knee_n)
+let tap_pos_v = v(xbias.knee_p)
+echo "vcm_v = $&vcm_v"
+echo "i_sink_ua = $&i_sink_ua"
+echo "tap_neg_v = $&tap_neg_v"
+echo "tap_pos_v = $&tap_pos_v"
+dc vclamp_out -0.5 0.5 0.002
+let iclamp = i(vclamp_sum)
+wrdata model_clamp{suffix}.txt iclamp
+dc vsink_out -{sink_span} {sink_span} 0.01
+let isink = -i(vsink_out)
+wrdata model_sink{suffix}.txt isink
+dc vsecond_y 0 {vdd} {y_step}
+let isecond = i(vsecond_out)
+let iy = -i(vsecond_y)
+wrdata model_second{suffix}.txt isecond iy
+ac dec 1 {gain_hz} {gbw_hz}
+let gain_re = real(v(gain_out))
+let gain_im = imag(v(gain_out))
+wrdata model_gain{suffix}.txt gain_re gain_im
+ac dec 1 {gain_hz} {gbw_hz}
+let y_re = real(1/v(y_node))
+let y_im = imag(1/v(y_node))
+let miller = imag(i(vy_out)/v(y_node))
+let out_im = imag(1/v(o_out))
+wrdata model_nodes{suffix}.txt y_re y_im miller out_im
 .endc
 .end
-""".format(low=-half, high=half, up=SLEW_UP, up_end=SLEW_UP + SLEW_EDGE, down=SLEW_DOWN,
-           down_end=SLEW_DOWN + SLEW_EDGE, stop=SLEW_STOP)
+""".format(bias=bias, suffix=suffix, minus_overdrive=-OVERDRIVE, sink_span=SINK_SPAN, y_step=Y_STEP,
+           vdd=float(env["SIGNOFF_VDD"]),
+           gain_load=_resistor("rgain", "gain_out", "gain_cm"), gain_hz=GAIN_HZ, gbw_hz=GBW_HZ)
+    return body
+
+
+def _steps(sign):
+    half = sign * SLEW_STEP / 2
+    return "pwl(0 0 %g 0 %g %g %g %g %g %g)" % (SLEW_DOWN, SLEW_DOWN + SLEW_EDGE, -half, SLEW_UP, -half,
+                                                  SLEW_UP + SLEW_EDGE, half)
+
+
+def slew_deck(env, bias, suffix):
+    """The open loop with 0.1 pF, stepped differentially about vcm to its lower rail and back."""
+    body = _head("Model fit: slew rate and first-stage range of the open loop on %s" % bias, env)
+    body += _copies(env, bias)
+    body += """
+xbias vcm vbn vgn vgp vdd 0 {bias}
+ecm cm 0 vcm 0 1
+
+* The DC loop through 1 Gohm and 1 uF holds the output at vcm before the steps
+vplus plus cm {plus}
+vminus minus fb {minus}
+xopen plus minus out vbn vdd 0 y ota_probe
+ropen out fb 1g
+copen fb 0 1u
+cout out 0 {load}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save out y vcm
+tran 2n {stop} 0 5n
+wrdata model_slew{suffix}.txt v(out) v(y) v(vcm)
+.endc
+.end
+""".format(bias=bias, suffix=suffix, plus=_steps(1), minus=_steps(-1), load=SLEW_LOAD, stop=SLEW_STOP)
     return body
 
 

@@ -51,6 +51,15 @@ module model_hazard_tb;
         end
     end
 
+    // Highest and lowest v2 about vcm in the last millisecond, as the transistor map reads them
+    real high = -1.0, low = 1.0;
+    always #(STEP_S * 1e9)
+        if ($realtime * 1e-9 >= STOP_S - 1e-3) begin
+            if (v2 - vcm > high) high = v2 - vcm;
+            if (v2 - vcm < low) low = v2 - vcm;
+        end
+    final $display("span %.6e %.6e", high, low);
+
     model_cycles #(.STEP_S(STEP_S), .STOP_S(STOP_S)) crossings (.v(v2), .reference(vcm));
 
 endmodule

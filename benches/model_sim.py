@@ -8,7 +8,11 @@ MODEL = sorted(os.path.join(ROOT, "model", name) for name in os.listdir(os.path.
                if name.endswith(".sv"))
 LOGIC = os.path.join(ROOT, "rtl", "biquad_cal.sv")
 REQUIRED = ["VDD", "VCM", "R_OHM", "C_FIXED_F", "C_LSB_F", "GBW_HZ", "SLEW_RISE_V_S", "SLEW_FALL_V_S",
-            "I_SOURCE_A", "I_SINK_A", "V_OUT_LOW", "V_OUT_HIGH", "CLAMP_KNEE_POS_V", "CLAMP_KNEE_NEG_V"]
+            "C_MILLER_F", "R_ZERO_OHM", "C_Y_F", "G_Y_S", "Y_LOW_V", "Y_HIGH_V", "C_OUTPUT_F", "SECOND_SPEC_A",
+            "SECOND_THRESHOLD_V", "SECOND_SLOPE_V", "I_SINK_A", "SINK_EARLY_V", "V_OUT_LOW", "V_OUT_HIGH",
+            "THERMAL_V", "TAIL_POWER", "GBW_POWER", "G_Y_POWER", "SINK_POWER", "Y_LOW_DECADE_V",
+            "CLAMP_KNEE_POS_V", "CLAMP_KNEE_NEG_V", "CLAMP_DECADE_POS_V", "CLAMP_DECADE_NEG_V",
+            "CLAMP_PULL_POS_V", "CLAMP_PULL_NEG_V", "CLAMP_REPLICA_POWER"]
 
 
 class ModelError(Exception):

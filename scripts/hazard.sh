@@ -34,16 +34,17 @@ for corner in tt slow_cold fast_hot; do
   parameters+=("$corner=$file")
 done
 
-# Model: whole calibrations with the logic and the undamped loop, then the map
-python3 scripts/hazard_map.py records --parameters "${parameters[@]}" --out "$out/records" \
-  --result "$out/records.json" --workers "$workers"
-python3 scripts/hazard_map.py model --parameters "${parameters[@]}" --out "$out/map" \
-  --result "$out/map.json" --workers "$workers"
-
 # Transistors: the map. A run that fails is recorded in the map, and the rest go on.
 status=0
 python3 scripts/hazard_map.py transistors --out "$out/transistors" --result "$out/transistors.json" \
   --workers "$workers" || status=1
+
+# Model: whole calibrations with the logic and the undamped loop, then the map, whose
+# amplifiers' way takes its bias scale from the transistor map's sink currents
+python3 scripts/hazard_map.py records --parameters "${parameters[@]}" --out "$out/records" \
+  --result "$out/records.json" --workers "$workers"
+python3 scripts/hazard_map.py model --parameters "${parameters[@]}" --transistors "$out/transistors.json" \
+  --out "$out/map" --result "$out/map.json" --workers "$workers"
 core=$PWD/$out/transistors/variants/biquad_core_unclamped.spice
 
 # Transistors: recovery at tt with and without the clamps, in copies of the

@@ -363,16 +363,18 @@ def transistor_summary(result):
 
 def model_run(folder, settings):
     lines = model_sim.run("model_hazard_tb", "model_hazard_tb.sv", settings, folder)
-    cycles, final = [], None
+    cycles, final, span = [], None, None
     for line in lines:
         fields = line.split()
         if fields and fields[0] == "cycle":
             cycles.append((float(fields[1]), float(fields[2])))
         elif fields and fields[0] == "final":
             final = float(fields[1])
-    if final is None:
-        raise model_sim.ModelError("no final amplitude in %s" % folder)
-    return cycles, final
+        elif fields and fields[0] == "span":
+            span = (float(fields[1]), float(fields[2]))
+    if final is None or span is None:
+        raise model_sim.ModelError("no final amplitude or span in %s" % folder)
+    return cycles, final, span
 
 
 def amplitude_near(cycles, when):
@@ -399,20 +401,35 @@ def frequency_near(cycles, when):
 
 def model_point(job):
     folder, settings, label = job
-    cycles, final = model_run(folder, settings)
+    cycles, final, (high, low) = model_run(folder, settings)
     verdict, amplitude = judge(cycles, final)
-    result = dict(label, verdict=verdict, v2_amplitude_mv=1e3 * amplitude)
+    if verdict == "locked":
+        amplitude = (high - low) / 2
+    result = dict(label, verdict=verdict, v2_amplitude_mv=1e3 * amplitude, v2_high_mv=1e3 * high,
+                  v2_low_mv=1e3 * low)
     frequency = frequency_near(cycles, RECORD_S)
     if verdict == "locked" and frequency:
         result["v2_khz"] = 1e-3 * frequency
     if verdict != "decays":
         small = dict(settings, PRELOAD1_V=SMALL_V, PRELOAD2_V=0.0, BURST_V=0.0, BURST_CYCLES=0)
-        cycles, final = model_run(folder + "_small", small)
+        cycles, final, _ = model_run(folder + "_small", small)
         result["small_preload"] = judge(cycles, final)[0]
     return result
 
 
-def model_jobs(corner, parameters, out):
+def amplifier_scales(transistors):
+    """The model's bias scale at each point of the amplifiers' way: the scale at which its sink
+    carries what the transistors' sinks carried there, because the wider vbn diode divides the
+    amplifiers' current by more than its width."""
+    found = {}
+    for point in transistors["points"]:
+        if point["way"] == "amplifiers" and "failed" not in point:
+            found.setdefault((point["corner"], point["divider"]), []).extend(
+                point["sink%d_ua" % k] * 1e-6 for k in (1, 2, 3))
+    return {key: sum(values) / len(values) for key, values in found.items()}
+
+
+def model_jobs(corner, parameters, out, sinks):
     base = dict(parameters, STEP_S=MODEL_STEP_S, STOP_S=RECORD_S, CODE=CODES[corner])
     stimuli = {"opposite_rails": {"PRELOAD1_V": parameters["VDD"] / 2, "PRELOAD2_V": -parameters["VDD"] / 2},
                "burst": {"BURST_V": 0.5, "BURST_CYCLES": 20}}
@@ -421,19 +438,27 @@ def model_jobs(corner, parameters, out):
         for trigger, stimulus in stimuli.items():
             for way in WAYS:
                 for divider in DIVIDERS:
-                    settings = dict(base, CLAMPED=clamped, BIAS_SCALE=1.0 / divider,
-                                    REPLICA_SCALE=1.0 / divider if way == "whole" else 1.0, **stimulus)
-                    label = {"corner": corner, "way": way, "divider": divider,
+                    if way == "whole":
+                        scale, replicas = 1.0 / divider, 1.0 / divider
+                    elif (corner, divider) in sinks:
+                        scale = (sinks[(corner, divider)] / parameters["I_SINK_A"]) ** (1 / parameters["SINK_POWER"])
+                        replicas = 1.0
+                    else:
+                        raise MapError("the transistor map has no sink current at %s, 1/%g" % (corner, divider))
+                    settings = dict(base, CLAMPED=clamped, BIAS_SCALE=scale, REPLICA_SCALE=replicas, **stimulus)
+                    label = {"corner": corner, "way": way, "divider": divider, "bias_scale": scale,
                              "clamped": clamped, "trigger": trigger}
                     name = "%s_%s%g_c%d_%s" % (corner, way, divider, clamped, trigger)
                     jobs.append((os.path.join(out, name), settings, label))
     return jobs
 
 
-def model_map(out, workers, corners):
+def model_map(out, workers, corners, transistors):
+    with open(transistors) as handle:
+        sinks = amplifier_scales(json.load(handle))
     jobs = []
     for corner, parameters in corners.items():
-        jobs += model_jobs(corner, parameters, out)
+        jobs += model_jobs(corner, parameters, out, sinks)
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(model_point, jobs))
     return {"record_s": RECORD_S, "step_s": MODEL_STEP_S, "lock_v": LOCK_V, "codes": CODES,
@@ -579,6 +604,7 @@ def main():
     parser.add_argument("--workers", type=int, default=6)
     parser.add_argument("--parameters", nargs="+", default=[], metavar="CORNER=FILE",
                         help="the model's fitted parameters at each corner, NAME=VALUE lines")
+    parser.add_argument("--transistors", help="the transistor map's JSON file, for the model's map")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--ways", default=",".join(WAYS))
     parser.add_argument("--dividers", default=",".join("%g" % d for d in DIVIDERS))
@@ -605,7 +631,9 @@ def main():
         summary = transistor_summary(result)
         failed = [p for p in result["points"] + result["small"] + result["knees"] if "failed" in p]
     elif args.side == "model":
-        result = model_map(out, args.workers, read_corners(args.parameters))
+        if not args.transistors:
+            raise MapError("the model's map takes the transistor map's sink currents (--transistors)")
+        result = model_map(out, args.workers, read_corners(args.parameters), args.transistors)
         summary = "points = %d\nlocked_points = %d\n" % (
             len(result["points"]), sum(p["verdict"] != "decays" for p in result["points"]))
         failed = []

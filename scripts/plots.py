@@ -41,10 +41,10 @@ def legend_marks(axis):
     axis.legend(handles=handles, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
 
 
-def save(figure, path):
+def save(figure, path, dpi=DPI):
     figure.tight_layout()
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=dpi)
     plt.close(figure)
     print("plot: %s" % path)
 
@@ -222,7 +222,7 @@ def hazard_cycle(path, out):
                     fontsize=7, va="top")
         if column == 0:
             top.legend(fontsize=6, loc="lower left", ncol=2)
-    save(figure, out)
+    save(figure, out, dpi=80)
 
 
 def main():

@@ -104,7 +104,7 @@ The datasheet (doc/datasheet.md) was made from the earlier runs that it names, b
 
 ## Model and logic bench
 
-The real-number model (model/*.sv, one SystemVerilog module a block) lets the calibration logic run against the filter in Icarus, and makes the records that would take hours on transistors. Its amplifiers slew, run out of output current and saturate, its clamps have an exponential knee on each side, and its comparator has hysteresis and delay. The model note (Real-number model, section Blocks and equations) gives its equations. The model bench (`model`, benches/model.py) fits every parameter at the corner it runs from block simulations of the extracted cells, then runs the undamped loop at codes 0 and 63 on the model and on the transistors, and prints the difference of the two frequencies as model.fosc_error_pct.
+The real-number model (model/*.sv, one SystemVerilog module a block) lets the calibration logic run against the filter in Icarus, and makes the records that would take hours on transistors. Its amplifiers carry their first stage's output and Miller node, so they slew, run short of sink current and come back from the first stage's rail as the transistors do, its clamps have an exponential knee on each side that moves outward as the replicas' bias falls, and its comparator has hysteresis and delay. The model note (Real-number model, section Blocks and equations) gives its equations. The model bench (`model`, benches/model.py) fits every parameter at the corner it runs from block simulations of the extracted cells, then runs the undamped loop at codes 0 and 63 on the model and on the transistors, and prints the difference of the two frequencies as model.fosc_error_pct.
 
 The logic bench (`logic`, benches/logic.py) runs two Icarus testbenches. The reset test (benches/logic_reset_tb.sv) resets the logic from power-up and in every state of its sequence, with and without the clock, and counts outputs left unknown (logic.unknown_outputs). The self-checking bench (benches/logic_tb.sv) runs the logic around the model across the span of RC and of every parameter that the model bench fitted at the three corners (benches/logic.py names the runs), with some margin. It checks the found code against the model's own undamped frequencies at that code and its neighbours, a loop that never oscillates, reset during the search with and without the clock, and a second calibration after a reset, and prints logic.failures. One case fails and stays in as a listed miss, printed as listed_misses and not counted in logic.failures: with only R_neg held off and S_Q open, the model's loop is marginal and rings at about 5 mV, which the comparator still resolves, so the logic times that ring, finds the right code and does not set cal_err. The same case with S_Q held on (a loop that cannot ring on) sets cal_err.
 
@@ -162,5 +162,5 @@ Other targets:
 - `make picture` draws doc/images/core_layout.png from the GDS.
 - `make flow` places and routes the calibration logic into build/flow and prints its figures. The same bench runs in `make test` under signoff.
 - `make ramp` runs the calibration at fast_hot with a 1 ms supply ramp, and `make settings` runs it at every corner with the deck's simulator settings and with the configuration's, and compares the figures. Both write to build/calibration_runs, are not part of CI, and are recorded in the design review table.
-- `make hazard` fits the model at the three corners, runs its whole calibrations and its map of the oscillatory mode, and runs the transistor checks of the map, recovery and a whole calibration without the clamps. Its results go to build/hazard and are recorded in the hazard record (Oscillatory mode and the clamps). It is a record, not a gate, and takes about an hour on 8 cores.
+- `make hazard` maps the oscillatory mode on transistors (the bias divided two ways, seven scales, three corners, with and without the clamps, two triggers) and on the model fitted at the three corners, and runs the model's whole calibrations, the transistors' recovery and undamped loop with and without the clamps, and a whole calibration without them. Its results go to build/hazard, with the record's tables in build/hazard/record.rst, and are recorded in the hazard record (Oscillatory mode and the clamps). It is a record, not a gate, and takes about an hour on 8 cores; a run that fails is listed and the rest go on, and the target then fails.
 - `make datasheet` writes doc/datasheet.md and its curves from the runs that doc/datasheet.runs.json names.
