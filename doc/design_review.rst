@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added rows 12 to 14. Rows 27 to 37 come from a later reading of the benches, which found figures that no row judged and checks that could not fail on a broken circuit. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands.
+The plan of the filter was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and with small loop models, and every finding below changed the plan. A second reading of the plan added rows 12 to 14. Rows 27 to 37 come from a later reading of the benches, which found figures that no row judged and checks that could not fail on a broken circuit. Rows 38 to 42 come from a second review of the plan, of its section on the mode's border, and row 43 from transistor runs of the landed core that found the mode; each names its run. The table gives each failing case, its severity, the fix, the test or run that covers it, and where that test stands.
 
 Results come from the schematic unless a row names another run. Rows 1 to 26 with a figure of a bench in signoff/biquad.toml are from the run ``signoff run signoff/biquad.toml`` of 2026-12-24, and those of a block bench (trim_switch, clamp_dc, ota_open_loop) from ``signoff sim`` of that bench in the same session. Row 4 and rows 27 to 37 are from the clean-clone CI run of 2026-12-25 on commit 62bc9e6, with the amplifiers, clamps and bias extracted, unless they name another run.
 
@@ -237,3 +237,39 @@ Results come from the schematic unless a row names another run. Rows 1 to 26 wit
      - The deck adds rshunt=1e12, which adds about 1 nA to idd.
      - calibration at slow_cold
      - Fixed. The deck finishes at every corner with the same figures as the configuration's settings (row 34).
+   * - 38
+     - A knee of I_k x R_k with rhigh is PTAT, from about 0.26 V at -20 C to 0.36 V at 85 C. At ff, 85 C and 1.08 V the clamp then reaches 0.9 uA only near 0.44 V, and scaled down to 0.30 V at 85 C it leaves the 1 dB compression near 145 mV peak input.
+     - serious
+     - The tracking knee is dropped. The knee keeps its law, and the output stage becomes class-AB.
+     - the transistor map at the three corners, the tone bench at every corner, clamp_dc at ff, 85 C, 1.08 V
+     - Open. The class-AB stage and the tone bench are the next change. The transistor map that it must move is in the hazard record (``make hazard``'s transistor map of commit 1136d91): the clamped filter locks at an eighth of the whole bias at tt and a quarter at slow_cold, and not down to a twelfth at fast_hot, the same as without the clamps.
+   * - 39
+     - No kit resistor cancels the replica current's 5600 ppm/K, and a mixed knee that meets row 38 holds the loop near 0.26 V at a sixteenth of the bias, where the inverter runs short at 0.07 V, so the border stays at an eighth at tt.
+     - serious
+     - As row 38.
+     - As row 38.
+     - Open, as row 38. The map shows the inverter running short first at every first lock, as the case says.
+   * - 40
+     - The replica currents pull the divider taps about 50 mV toward vcm and fall with the bias, so the knee moves outward (near 0.37 V at a quarter of the bias at tt), while the model's clamp kept its 100 nA knee and its knee voltage at every bias scale.
+     - serious
+     - The model's clamp takes its knee current and the taps' pull from the bias scale, fitted at full and at a quarter of the bias. The knee itself is made independent of the bias scale with the class-AB change.
+     - clamp_dc at every scale of the transistor map at the three corners, and the model's map against the transistor map
+     - Model part done. In the transistor map's clamp bench the knee at a quarter of the whole bias is +0.376/-0.366 V at tt, +0.349/-0.345 V at slow_cold and +0.393/-0.376 V at fast_hot, against +0.301/-0.297, +0.289/-0.289 and +0.300/-0.292 V at full bias. The model's clamp, fitted from a sweep of the clamp at full and at a quarter of the bias in the model bench, puts the quarter-bias knee at +0.374/-0.368, +0.348/-0.346 and +0.392/-0.378 V (make hazard's model step on commit 1ae0af1). The knee's independence of the bias scale is open until the next change.
+   * - 41
+     - A coupled sink gate starts several tenths of a volt below vbn at power-up, and a pseudo-resistor that keeps the phase lead small at fast_hot takes about 25 ms to bring it back at slow_cold, so the slow_cold trials would run on output stages at a few percent of their current.
+     - serious
+     - A switch per amplifier ties the coupled gate to vbn while rst_n is low and through the settle step.
+     - the coupled gate's offset from vbn on transients at slow_cold from power-up, after the opposite-rail preload and after the burst
+     - Open. The class-AB stage is the next change.
+   * - 42
+     - A tracking knee's 0.1 uA through 3 Mohm on top of the replicas would take the extracted 8.988 uA past the 9 uA stretch.
+     - moderate
+     - The tracking knee is dropped (row 38), and the class-AB stage adds no quiescent current.
+     - calibration.idd_ua at tt
+     - Open until the class-AB change. Today's figure is 9.088 uA at tt (clean-clone run of commit fc0714e), over the stretch row and listed.
+   * - 43
+     - The hazard record said that no point of the model's map locked in the nonlinear mode and that its transistor checks (the amplifiers' vbn diode widened) found only linear instability. Transistor runs with the whole bias divided through the constant-gm resistor locked at an eighth of the bias at tt and a quarter at slow_cold, clamped and unclamped, with a 30 mV start decaying at slow_cold. The model's amplifier, one pole with a slope limit and an output current limit that acted and released at once, could not hold the mode.
+     - serious
+     - A transistor map in ``make hazard`` over both ways of dividing the bias, the three corners, with and without the clamps, two triggers and a small start at every lock, with the knee in place and the sink current left. The model's amplifier carries its first stage's output y with its own range and the Miller capacitor between y and the output, and its clamp follows the bias scale.
+     - ``make hazard``'s transistor map of commit 1136d91 and the model's map against it, in the hazard record (Where the mode lives, What holds the mode up, The model against the transistors)
+     - Partly met. The transistor map finds the first lock at an eighth of the whole bias at tt (30 mV start grows, a linear instability on the extracted amplifiers), a quarter at slow_cold (30 mV start decays, the nonlinear mode) and none down to a twelfth at fast_hot, the same with and without the clamps, so the margin is 8, 4 and above 12. The inverter runs short first at every first lock, and the clamps stay below their knee. The model's map finds the same first locking scale at all 12 corners, ways and clampings, and every amplitude within 20 %, but the frequency within 5 % at only 17 of the 30 locks. At the first lock at tt it reads 7 to 9 % low; that figure stays open, with its attempts in the failure log.

@@ -275,3 +275,19 @@ In the first CI run with the clamp fault (replica on the wrong divider tap), cla
 Drawings collided in the temp folder
 ------------------------------------
 A clean-clone CI run failed because the planted fault miller_tenth could not build its layout: the kit's PCell library writes bondpad_code_pre.py into the temp folder and removes it again, and another drawing running at the same time (the faults build side by side) had removed it first. scripts/layout.py now gives each drawing a temp folder of its own. Four drawings started at once then all finished with the same cells as before.
+
+The model held no nonlinear lock
+--------------------------------
+The hazard record of 2026-12-24 found no point of the model's map in the nonlinear mode, while transistor runs with the whole bias divided through the constant-gm resistor locked at an eighth of the bias at tt and a quarter at slow_cold. The model's amplifier was one pole with a slope limit and an output current limit that acted and released at once, so once the load took more than the sink, the output followed again as soon as the demand fell. On transistors the first stage is driven to the supply while the sink is short and takes microseconds to come back, and that lag holds the mode up. The amplifier model now carries the first stage's output y with its own range and the Miller capacitor, and its clamp's knee follows the replicas' bias. Its map finds the transistors' first locking scale at every corner (hazard record, The model against the transistors).
+
+Sense sources stopped the operating point
+-----------------------------------------
+The first transistor map put a 0 V source in series with each amplifier's source and sink legs in its copy of the extracted amplifier. The operating point then failed, or fell back to source stepping and missed its preload, in 39 of the 168 runs, most of them at slow_cold. One of those runs converged with the plain extracted amplifier. The copy now only renames the legs, and the deck saves each device's drain current. With the bias divided, some runs still stopped on the bias cell's divider at slow_cold. More DC iterations (itl1=1000) with rshunt=1e12 let them converge. Four runs from rest at slow_cold with the whole bias at an eighth and a twelfth, clamped, still find no operating point and stay listed as failed in the map.
+
+The small preload kicked the loop
+---------------------------------
+The map first checked each lock with a 30 mV preload by .ic. The operating point under .ic holds the summing nodes at vdd/2 while vcm sits a few millivolts away, so each integrator's first stage saturates (y at 0.5 V at tt, 238 uA through the .ic's conductances), and its release kicked v2 to nearly 0.4 V in the first millisecond. The small check now starts from rest with a 5 us input pulse through R_in that leaves 16 to 30 mV on the first capacitor, and the burst starts from rest too.
+
+The clamp bench could not read the knee at a divided bias
+---------------------------------------------------------
+At a quarter of the whole bias clamp_dc stopped with "the clamp never passes -100 nA", because its divided amplifier ran short of sink current before the clamp carried 100 nA. The map's copy of the bench feeds the clamps' gates from the divided bias cell and runs its amplifiers and vcm from an undivided copy, and reads 0.376 and 0.366 V at tt.

@@ -6,148 +6,532 @@ saturation and slew rate while the linear poles stay in the left half-plane (Ban
 Gadogbe, Chen and Geiger, "Vulnerability of State Variable Filter and Switched Capacitor Filters to
 Self-oscillatory Mode of Operation", Section III). Neither an AC analysis nor a transient from the
 operating point shows it; a preload of the capacitors or a large input burst triggers it. This note
-records where the mode lives in our filter, how far the design sits from it, and what the clamps
-buy the power-up calibration.
-
-Every figure below comes from ``make hazard`` of 2026-12-24. Its model steps (fits at the three
-corners, records and map) and the transistor runs at full and quarter bias ran on commit 6e3ce1f.
-One transistor run failed and stopped that script, so its remaining steps ran on commit 1e73c32,
-which records a failed run and goes on. The whole calibration without clamps ran by hand with the
-deck that scripts/hazard_calibration.sh writes (gear integration with rshunt=1e12, see the failure
-log). Model figures use the parameters that the model bench fitted at each corner on the extracted
-core. Transistor figures use the extracted amplifiers, clamps and bias, except the lock checks,
-which use the schematic bias cell so that its vbn diode can be widened.
+records where the mode lives in our filter, what holds it up, how far the design sits from it, and
+what the clamps buy the power-up calibration.
 
 Where the mode lives
 --------------------
 
-Each point of the map runs the damped filter of the model at the corner's calibrated code for
-8 ms after a trigger: both capacitors preloaded to the same rail, to opposite rails, or a 0.3 V
-burst of 20 cycles at 10 kHz at the input. A point is locked when the amplitude of v2 at the end is
-above 20 mV and no longer falls. At every locked point a 10 mV preload is run as well; if that grows
-too, the linear poles have left the left half-plane, and the lock is a linear instability, not the
-nonlinear mode. The map has two parts:
+The transistor map runs the filter at the code each corner calibrated to (21 at tt, 1 at slow_cold,
+60 at fast_hot, sign-off run of commit b89e7c1) with its bias divided in a copy of the netlist, for
+8 ms after a trigger. The bias is divided in two ways: the whole bias, through a constant-gm
+resistor K times longer, and the amplifiers' bias alone, through a vbn diode K times wider, which
+leaves the clamp replicas at full bias. K runs over 1, 2, 3, 4, 6, 8 and 12, at tt, slow_cold and
+fast_hot, with the clamps and without. The triggers are both capacitors preloaded to opposite rails
+and a 0.5 V burst of 20 cycles at 10 kHz at the input, which starts from rest. A point is
 
-- the amplifiers' bias scale, which moves GBW, slew rate and output current together as the
-  transistors do, from 1 down to 0.08, at each corner, clamped and unclamped;
-- the seed paper's axes at tt and full bias: slew rate from 1 down to 0.003 V/us against the
-  output range from +-0.55 down to +-0.15 V about vcm, clamped and unclamped.
+- locked when v2 crosses vcm in the last millisecond with more than 20 mV of amplitude and has not
+  fallen since the millisecond before,
+- held when v2 stays more than 20 mV off vcm without crossing,
+- and decays otherwise.
 
-.. image:: images/hazard_map.png
+At every point that locks or holds, the filter is also started from rest by a 5 us input pulse that
+leaves 16 to 30 mV on the first capacitor. If that grows too, the poles have left the left
+half-plane and the point is a linear instability rather than the nonlinear mode. The knee is taken
+at each scale by the clamp bench, with the clamps' gates from the divided bias cell and the
+bench's amplifiers on an undivided copy, because the divided amplifiers run short of sink current
+before the clamp passes 100 nA. The amplifiers and clamps are the extracted netlists, the bias
+cell is its schematic, and each amplifier's output legs are named in the copy so that their
+currents can be saved. A 0 V source in series with them stopped the operating point at slow_cold.
 
-No point of either part locked in the nonlinear mode, clamped or unclamped. On the seed paper's
-axes nothing locked at all, down to a slew rate of 0.003 V/us (a 270th of the model's at tt) and a
-range of +-0.15 V, which is the largest reduction tried. On the bias axis the filter locks only
-where the bias is so low that the amplifiers' excess phase at 10 kHz outweighs the damping, so the
-10 mV preload grows as well:
+The runs below are ``make hazard``'s transistor map (``python3 scripts/hazard_map.py transistors``)
+of 2026-12-25 on commit 1136d91, 239 runs in 17 minutes on six workers. The first lock going down in
+bias, with the margin as the ratio of the full bias to that scale:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - corner, bias divided
      - first lock, clamped
      - first lock, unclamped
-     - margin
-     - clamp knee
-     - slew bites at
-     - sink current bites at
-     - range ends at
-   * - tt
-     - 0.12, linear
-     - 0.12, linear
-     - 8.3
-     - 0.297 V
-     - 13 V
-     - 1.6 V
-     - 0.59 V
-   * - slow_cold
-     - 0.15, linear
-     - 0.15, linear
-     - 6.7
-     - 0.289 V
-     - 5.7 V
-     - 1.2 V
-     - 0.54 V
-   * - fast_hot
-     - none down to 0.08
-     - none down to 0.08
-     - above 12
-     - 0.292 V
-     - 24 V
-     - 2.0 V
-     - 0.65 V
+     - margin, clamped and unclamped
+   * - tt, whole bias
+     - 1/8, 278 mV at 7.34 kHz
+     - 1/8, 280 mV at 7.28 kHz
+     - 8 and 8
+   * - slow_cold, whole bias
+     - 1/4, 299 mV at 8.60 kHz
+     - 1/4, 383 mV at 7.35 kHz
+     - 4 and 4
+   * - fast_hot, whole bias
+     - none down to 1/12
+     - none down to 1/12
+     - above 12 and above 12
+   * - tt, amplifiers' bias alone
+     - 1/6, 249 mV at 6.17 kHz
+     - 1/6, 281 mV at 5.28 kHz (burst)
+     - 6 and 6
+   * - slow_cold, amplifiers' bias alone
+     - 1/3, 254 mV at 8.68 kHz
+     - 1/3, 387 mV at 6.26 kHz
+     - 3 and 3
+   * - fast_hot, amplifiers' bias alone
+     - 1/12, 174 mV at 6.29 kHz
+     - 1/12, 178 mV at 6.13 kHz (burst)
+     - 12 and 12
 
-The margin is the ratio of our operating point (bias scale 1) to the first bias scale that locks.
-The last three columns give the amplitude of v2 about vcm at which each of the amplifiers' own
-limits begins to bite at 10 kHz: the slew rate over 2 pi f0, the sink current times R over root 2
-(the output stage carries its integrator's input current and its load, in quadrature), and the
-output range. At every corner the slew rate and the sink current would bite only beyond the rails,
-so the only limit in reach is the range, and the clamps hold the loop near 0.25 V, well inside it.
-At and below the first lock the filter oscillates with 0.09 to 0.24 V of v2, or the unclamped one
-is held at a rail without crossing (marked in the map).
+Amplitudes are v2 about vcm, half its peak-to-peak swing. The clamps do not move the border at any
+corner. With the whole bias divided, slow_cold at a quarter is the nonlinear mode proper, since the
+30 mV start decays there while both triggers lock. At tt an eighth is already linearly unstable on
+the extracted amplifiers, because the 30 mV start grows, slowly (from 20 to 27 mV over 8 ms) with
+the clamps and into the large mode without them. With the amplifiers' bias alone divided every
+lock is linear as well. The wider diode divides the amplifiers' current by more than K: their sinks
+carry 9.5, 4.5 and 16 times less than at full bias at the first locks at tt, slow_cold and
+fast_hot, against 7.2 and 3.8 times less at the whole-bias locks, so in current the border lies
+lower with the knee at its full-bias place. Below the first lock the filter either locks at a
+lower frequency (4.4 to 5.9 kHz from a sixth to a twelfth of the whole bias) or is held near a
+rail. Four runs at slow_cold with the whole bias at an eighth and a twelfth, clamped,
+failed because no operating point at rest was found (gmin and source stepping failed), so their
+burst and 30 mV start are missing.
 
-Transistor checks
-~~~~~~~~~~~~~~~~~
+Each lock has every amplifier's sink fully used at its peak: the source legs' current falls to
+zero (0 to 2 % of the sink current left). The knee moves outward as the whole bias falls, because
+the replica currents that pull the divider taps toward vcm fall with it:
 
-The map was checked on transistors at tt and slow_cold, at bias scales 1, 1/4 and 1/10 (the
-amplifiers' vbn diode made 4 and 10 times wider in a copy of the bias cell), with the clamps and
-without, each after a preload to opposite rails and after a 10 mV preload, for 8 ms. The figures
-are the highest and lowest v2 about vcm in the last millisecond.
+.. list-table::
+   :header-rows: 1
+
+   * - whole bias
+     - knee at tt (V)
+     - knee at slow_cold (V)
+     - knee at fast_hot (V)
+   * - 1
+     - +0.301, -0.297
+     - +0.289, -0.289
+     - +0.300, -0.292
+   * - 1/2
+     - +0.345, -0.339
+     - +0.324, -0.323
+     - +0.356, -0.345
+   * - 1/4
+     - +0.376, -0.366
+     - +0.349, -0.345
+     - +0.393, -0.376
+   * - 1/8
+     - +0.400, -0.385
+     - +0.370, -0.362
+     - +0.422, -0.395
+   * - 1/12
+     - +0.414, -0.392
+     - +0.381, -0.369
+     - +0.437, -0.401
+
+With the amplifiers' bias alone divided the knee reads the same as at full bias to 0.01 mV.
+Point by point, the map reads as below (tables written by scripts/hazard_record.py from that run).
+Amplitudes are in mV about vcm, and the last column gives each amplifier's sink current left at
+its peak after the opposite-rail preload (integrator 1, integrator 2 and inverter, clamped and
+unclamped).
+
+The whole bias divided:
 
 .. list-table::
    :header-rows: 1
 
    * - corner, bias
+     - knee +, - (V)
      - clamped, rails
-     - clamped, 10 mV
+     - clamped, burst
      - unclamped, rails
-     - unclamped, 10 mV
-     - model at that scale
-   * - tt, 1
-     - at rest (0.14 mV)
-     - at rest (0.14 mV)
-     - at rest (0.14 mV)
-     - at rest (0.14 mV)
+     - unclamped, burst
+     - sink left at the peak, rails (%)
+   * - tt, 1/1
+     - 0.301, 0.297
      - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/2
+     - 0.345, 0.339
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/3
+     - 0.364, 0.356
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
    * - tt, 1/4
-     - at rest (0.13 mV)
-     - at rest (0.13 mV)
-     - at rest (0.13 mV)
-     - at rest (0.13 mV)
+     - 0.376, 0.366
      - decays
-   * - tt, 1/10
-     - held at +293 mV
-     - held at +293 mV
-     - held at +597 mV
-     - held at +597 mV
-     - locked, linear
-   * - slow_cold, 1
-     - at rest (0.04 mV)
-     - at rest (0.04 mV)
-     - at rest (0.04 mV)
-     - at rest (0.04 mV)
      - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/6
+     - 0.390, 0.378
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/8
+     - 0.400, 0.385
+     - locked, 278 mV at 7.34 kHz, 30 mV start grows
+     - locked, 278 mV at 7.34 kHz, 30 mV start grows
+     - locked, 280 mV at 7.28 kHz, 30 mV start grows
+     - locked, 280 mV at 7.28 kHz, 30 mV start grows
+     - 0/0/0, 0/0/0
+   * - tt, 1/12
+     - 0.414, 0.392
+     - locked, 277 mV at 4.88 kHz, 30 mV start grows
+     - locked, 277 mV at 4.89 kHz, 30 mV start grows
+     - held at +591 mV, 30 mV start grows
+     - locked, 281 mV at 4.75 kHz, 30 mV start grows
+     - 0/0/0, 73/197/0
+   * - slow_cold, 1/1
+     - 0.289, 0.289
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - slow_cold, 1/2
+     - 0.324, 0.323
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - slow_cold, 1/3
+     - 0.340, 0.337
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
    * - slow_cold, 1/4
-     - oscillates, +287 to -254 mV
-     - oscillates, +287 to -254 mV
-     - held at +538 mV
-     - run stopped (timestep too small at 20 ns)
+     - 0.349, 0.345
+     - locked, 299 mV at 8.60 kHz, 30 mV start decays
+     - locked, 299 mV at 8.60 kHz, 30 mV start decays
+     - locked, 383 mV at 7.35 kHz, 30 mV start decays
+     - locked, 384 mV at 7.35 kHz, 30 mV start decays
+     - 0/0/0, 0/0/0
+   * - slow_cold, 1/6
+     - 0.362, 0.356
+     - locked, 325 mV at 5.94 kHz, 30 mV start grows
+     - locked, 325 mV at 5.94 kHz, 30 mV start grows
+     - locked, 389 mV at 4.69 kHz, 30 mV start grows
+     - locked, 389 mV at 4.69 kHz, 30 mV start grows
+     - 0/0/0, 0/0/0
+   * - slow_cold, 1/8
+     - 0.370, 0.362
+     - locked, 309 mV at 4.43 kHz, 30 mV start decays
+     - run failed
+     - held at +535 mV, 30 mV start grows
+     - held at +535 mV, 30 mV start grows
+     - 0/0/0, 90/184/0
+   * - slow_cold, 1/12
+     - 0.381, 0.369
+     - held at +359 mV, 30 mV start decays
+     - run failed
+     - held at +534 mV, 30 mV start grows
+     - held at +534 mV, 30 mV start grows
+     - 47/223/0, 42/211/0
+   * - fast_hot, 1/1
+     - 0.300, 0.292
      - decays
-   * - slow_cold, 1/10
-     - held at +251 mV
-     - held at +251 mV
-     - held at +538 mV
-     - held at +538 mV
-     - locked, linear
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/2
+     - 0.356, 0.345
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/3
+     - 0.379, 0.365
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/4
+     - 0.393, 0.376
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/6
+     - 0.411, 0.389
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/8
+     - 0.422, 0.395
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/12
+     - 0.437, 0.401
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/99, 100/100/99
 
-The transistors agree with the model that the filter at full bias returns to rest from any preload,
-with or without its clamps, and that it is unstable at a tenth of its bias. There the small preload
-ends where the large one does, so that is a linear instability too; the transistors hold v2 at the
-clamp or at the rail rather than oscillate. At slow_cold and a quarter of the bias the transistors
-are already unstable while the model still decays; the model's first lock there is at 0.15. The
-model's margin at slow_cold is therefore optimistic, and the transistors' lies between 1 and 4. The
-model's amplifier is a single pole with a slew limit and a current-limited output, and it misses
-the extra phase that the transistors' second stage loses at a quarter of its bias in the cold.
+The amplifiers' bias alone divided:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, bias
+     - knee +, - (V)
+     - clamped, rails
+     - clamped, burst
+     - unclamped, rails
+     - unclamped, burst
+     - sink left at the peak, rails (%)
+   * - tt, 1/1
+     - 0.301, 0.297
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/2
+     - 0.301, 0.297
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/3
+     - 0.301, 0.297
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/4
+     - 0.301, 0.297
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - tt, 1/6
+     - 0.301, 0.297
+     - locked, 249 mV at 6.17 kHz, 30 mV start grows
+     - locked, 250 mV at 6.17 kHz, 30 mV start grows
+     - held at +597 mV, 30 mV start grows
+     - locked, 281 mV at 5.28 kHz, 30 mV start grows
+     - 0/0/0, 80/192/0
+   * - tt, 1/8
+     - 0.301, 0.297
+     - locked, 227 mV at 3.14 kHz, 30 mV start grows
+     - locked, 227 mV at 3.14 kHz, 30 mV start grows
+     - held at +598 mV, 30 mV start grows
+     - held at +598 mV, 30 mV start grows
+     - 0/0/0, 0/232/0
+   * - tt, 1/12
+     - 0.301, 0.297
+     - held at +282 mV, 30 mV start grows
+     - held at +282 mV, 30 mV start grows
+     - held at +597 mV, 30 mV start grows
+     - held at +597 mV, 30 mV start grows
+     - 0/285/0, 0/287/0
+   * - slow_cold, 1/1
+     - 0.289, 0.289
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - slow_cold, 1/2
+     - 0.289, 0.289
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - slow_cold, 1/3
+     - 0.289, 0.289
+     - locked, 254 mV at 8.68 kHz, 30 mV start grows
+     - locked, 254 mV at 8.68 kHz, 30 mV start grows
+     - locked, 387 mV at 6.26 kHz, 30 mV start grows
+     - locked, 387 mV at 6.26 kHz, 30 mV start grows
+     - 0/1/0, 0/0/0
+   * - slow_cold, 1/4
+     - 0.289, 0.289
+     - locked, 270 mV at 5.55 kHz, 30 mV start grows
+     - locked, 270 mV at 5.55 kHz, 30 mV start grows
+     - held at +538 mV, 30 mV start grows
+     - held at +538 mV, 30 mV start grows
+     - 0/0/0, 92/182/0
+   * - slow_cold, 1/6
+     - 0.289, 0.289
+     - decays
+     - decays
+     - held at +538 mV, 30 mV start grows
+     - held at +538 mV, 30 mV start grows
+     - 0/0/0, 0/236/0
+   * - slow_cold, 1/8
+     - 0.289, 0.289
+     - held at +265 mV, 30 mV start grows
+     - held at +265 mV, 30 mV start grows
+     - held at +538 mV, 30 mV start grows
+     - held at +538 mV, 30 mV start grows
+     - 0/282/0, 0/277/0
+   * - slow_cold, 1/12
+     - 0.289, 0.289
+     - held at +237 mV, 30 mV start grows
+     - held at +237 mV, 30 mV start grows
+     - held at +485 mV, 30 mV start grows
+     - held at +490 mV, 30 mV start grows
+     - 0/318/0, 0/346/0
+   * - fast_hot, 1/1
+     - 0.300, 0.292
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/2
+     - 0.300, 0.292
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/3
+     - 0.300, 0.292
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/4
+     - 0.300, 0.292
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/6
+     - 0.300, 0.292
+     - decays
+     - decays
+     - decays
+     - decays
+     - 100/100/100, 100/100/100
+   * - fast_hot, 1/8
+     - 0.300, 0.292
+     - decays
+     - decays
+     - decays
+     - decays
+     - 99/100/99, 99/100/99
+   * - fast_hot, 1/12
+     - 0.300, 0.292
+     - locked, 174 mV at 6.29 kHz, 30 mV start grows
+     - locked, 174 mV at 6.30 kHz, 30 mV start grows
+     - held at +656 mV, 30 mV start grows
+     - locked, 178 mV at 6.13 kHz, 30 mV start grows
+     - 2/3/1, 5/228/1
+
+.. image:: images/hazard_map.png
+
+What holds the mode up
+----------------------
+
+.. image:: images/hazard_cycle.png
+
+The plot shows one period of v2 at the first clamped lock at tt (whole bias at an eighth) and at
+slow_cold (a quarter). In both, the inverter runs short first. As v2 rises past about 0.12 V, the
+inverter's sink (0.31 uA at tt, 0.32 uA at slow_cold) can no longer carry the current of R33 and
+R31, whose far ends sit on virtual grounds. Its source legs turn off, its first stage drives y to
+the supply, and the Miller node z follows y within a few millivolts, so the output is left to the
+sink alone. v3 then stays flat near -0.11 V at tt (-0.16 V at slow_cold) for 54 us of the 136 us
+period (42 of 116 us at slow_cold), while its summing node n3 leaves vcm by up to 92 mV. When v2
+turns down, y comes off the supply within about 8 us and v3 swings through late. Integrator 2 runs
+short the same way near its negative peak (22 us at tt, 10 us at slow_cold), and integrator 1
+after it (32 and 24 us). Each amplifier thus spends part of every cycle with its first stage
+saturated and its Miller capacitor held, and the lag it adds on the way back is what cancels the
+damping of RQ. The amplitude is set by where the sinks run short, not by the clamps, which stay
+below their 100 nA knee all the way (1.7 nA at most at tt, 29 nA at slow_cold), because at these
+scales the knee has moved out to 0.40 V and 0.35 V while the capacitors swing 0.29 and 0.30 V.
+
+The amplifiers' bias alone at an eighth at tt behaves differently: the 30 mV start grows within
+half a millisecond into a 3.1 kHz oscillation of 227 mV, the same as after both triggers, so there
+the poles themselves have left the left half-plane, at a third of f0.
+
+The model against the transistors
+---------------------------------
+
+The model's map runs the same grid on the real-number model at the parameters that ``make
+hazard``'s model step fitted at each corner on the extracted core (commit 1ae0af1), 8 ms on a
+20 ns step, with the same two triggers and, at every lock, a 30 mV preload of the first capacitor.
+With the whole bias divided, both of the model's scales (amplifiers and replicas) are 1/K, because
+the model bench fits its laws on exactly that variant, at full and at a quarter of the bias. With
+the amplifiers' bias alone divided, the replicas stay at full bias and the amplifiers run at the
+scale at which the model's sink carries what the transistors' sinks carried at that point, since
+the wider diode divides their current by more than K. Those sink currents are the only figures the
+model's map takes from the transistor map. The map above shows both, and ``python3
+scripts/hazard_map.py model`` of 2026-12-25 on commit 1ae0af1 made the model's half (228 runs in
+18 minutes on six workers, 168 points and 60 small starts).
+
+The first locking scale agrees at every corner and both ways, with and without the clamps (12 of
+12, the criterion being one step of the grid). The amplitude agrees within 20 % at every one of the
+30 transistor locks, from -5 to +9 %. The frequency agrees within 5 % at 17 of them, among them
+every lock at slow_cold a quarter and a third, at fast_hot and with the amplifiers' bias alone at
+a sixth at tt, clamped. It is low at tt with the whole bias divided and below the first lock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - transistors
+     - model
+     - frequency
+   * - tt, whole bias 1/8, clamped
+     - 278 mV, 7.34 kHz
+     - 298 mV, 6.80 kHz
+     - -7.4 %
+   * - tt, whole bias 1/8, unclamped
+     - 280 mV, 7.28 kHz
+     - 306 mV, 6.61 kHz
+     - -9.2 %
+   * - tt, whole bias 1/12, clamped
+     - 277 mV, 4.88 kHz
+     - 294 mV, 3.94 kHz
+     - -19 %
+   * - slow_cold, whole bias 1/6, unclamped
+     - 389 mV, 4.69 kHz
+     - 425 mV, 3.82 kHz
+     - -19 %
+   * - slow_cold, whole bias 1/8, clamped
+     - 309 mV, 4.43 kHz
+     - 312 mV, 4.21 kHz
+     - -5.1 %
+   * - tt, amplifiers' bias alone 1/6, unclamped, burst
+     - 281 mV, 5.28 kHz
+     - 305 mV, 4.92 kHz
+     - -6.7 %
+   * - tt, amplifiers' bias alone 1/8, clamped
+     - 227 mV, 3.14 kHz
+     - 229 mV, 3.33 kHz
+     - +5.9 %
+
+At tt with the whole bias at a twelfth, unclamped, the burst ends locked on transistors (281 mV at
+4.75 kHz) and held at +595 mV on the model; after the opposite-rail preload both are held. The
+frequency at the first lock at tt is therefore the one figure of the model's map that misses, by
+7 to 9 %. The attempts to close it are in the failure log. The model's own 30 mV start grows or
+holds wherever the transistors' does and decays wherever theirs decays, at every lock where both
+ran. Below the first lock the two maps differ at one point, slow_cold with the amplifiers' bias
+alone at a sixth, clamped, where the model locks and the transistors decay.
 
 What the clamps buy the calibration
 -----------------------------------
@@ -155,7 +539,10 @@ What the clamps buy the calibration
 During a trial the loop runs undamped until it reaches its limits. With the clamps those are the
 knees, about 0.25 V of v2, where the amplifiers are still linear. Without them the loop grows into
 the rails and runs slow. The undamped loop at the code each corner calibrated to, kicked once and
-read early while small and late once grown (frequency in kHz, amplitude of v2):
+read early while small and late once grown (frequency in kHz, amplitude of v2). Model rows come
+from ``make hazard``'s model records of 2026-12-25 (``python3 scripts/hazard_map.py records``, on
+the parameters of its model step, commit 1ae0af1), transistor rows from ``make hazard`` of
+2026-12-24 on commit 1e73c32, whose circuits the later commits leave as they are:
 
 .. list-table::
    :header-rows: 1
@@ -168,10 +555,10 @@ read early while small and late once grown (frequency in kHz, amplitude of v2):
      - unclamped, late
    * - tt, 21
      - model
-     - 9.983 at 60 mV
-     - 9.975 at 251 mV (-0.07 %)
-     - 9.983 at 60 mV
-     - 9.453 at 602 mV (-5.3 %)
+     - 9.977 at 61 mV
+     - 9.969 at 252 mV (-0.08 %)
+     - 9.977 at 61 mV
+     - 9.308 at 598 mV (-6.7 %)
    * - tt, 21
      - transistors
      - 9.932 at 58 mV
@@ -180,10 +567,10 @@ read early while small and late once grown (frequency in kHz, amplitude of v2):
      - 9.292 at 596 mV (-6.4 %)
    * - slow_cold, 1
      - model
-     - 10.048 at 86 mV
-     - 10.041 at 239 mV (-0.08 %)
-     - 10.048 at 86 mV
-     - 9.482 at 542 mV (-5.6 %)
+     - 10.038 at 87 mV
+     - 10.030 at 241 mV (-0.08 %)
+     - 10.038 at 88 mV
+     - 9.179 at 539 mV (-8.6 %)
    * - slow_cold, 1
      - transistors
      - 9.980 at 81 mV
@@ -192,10 +579,10 @@ read early while small and late once grown (frequency in kHz, amplitude of v2):
      - run stopped
    * - fast_hot, 60
      - model
-     - 10.030 at 39 mV
-     - 10.024 at 254 mV (-0.06 %)
-     - 10.030 at 39 mV
-     - 9.496 at 663 mV (-5.3 %)
+     - 10.025 at 39 mV
+     - 10.019 at 255 mV (-0.06 %)
+     - 10.025 at 40 mV
+     - 9.423 at 658 mV (-6.0 %)
    * - fast_hot, 60
      - transistors
      - 9.976 at 37 mV
@@ -204,6 +591,8 @@ read early while small and late once grown (frequency in kHz, amplitude of v2):
      - 9.451 at 653 mV (-5.3 %)
 
 The unclamped transistor loop at slow_cold stopped with an ngspice error, recorded by make hazard.
+The model's unclamped loop at tt now lands within 0.2 % of the transistors' once grown, where the
+single-pole model of 2026-12-24 read 9.453 kHz against 9.292 kHz.
 
 A code found on the slow loop leaves f0 high. Whole calibrations from power-up, with the clamps
 and without:
@@ -226,33 +615,35 @@ and without:
    * - tt
      - model
      - 21
-     - 10.121 kHz
+     - 10.113 kHz
      - 20
-     - 10.183 kHz (+0.6 %)
+     - 10.287 kHz (+1.7 %)
    * - slow_cold
      - model
      - 1
-     - 9.966 kHz
+     - 9.977 kHz
      - 0
-     - 10.358 kHz (+3.9 %)
+     - 10.350 kHz (+3.7 %)
    * - fast_hot
      - model
      - 60
-     - 10.417 kHz
-     - 56
-     - 10.486 kHz (+0.7 %)
+     - 10.327 kHz
+     - 57
+     - 10.618 kHz (+2.8 %)
 
-The clamped transistor figure is from the sign-off run of commit b89e7c1 (calibration bench, tt).
-Without the clamps the transistors at tt take code 20, settle in 3.109 ms, pass a 10 kHz tone at
--0.119 dB and leave cal_err low, so the filter still works, but f0 lies 1.8 % higher. At slow_cold
-the model's unclamped f0 of 10.36 kHz would miss the specification's 9.7 to 10.3 kHz. The model's
-damped f0 reads high at fast_hot (10.42 kHz against 10.04 kHz on transistors) because its single-pole
-amplifiers do not carry the transistors' excess phase at 2.3 MHz of GBW; its undamped frequency,
-which the logic measures, agrees with the transistors within 0.9 % at every corner.
+The clamped transistor figure is from the sign-off run of commit b89e7c1 (calibration bench, tt),
+and the unclamped one from make hazard of 2026-12-24. Without the clamps the transistors at tt take
+code 20, settle in 3.109 ms, pass a 10 kHz tone at -0.119 dB and leave cal_err low, so the filter
+still works, but f0 lies 1.8 % higher. At slow_cold the model's unclamped f0 of 10.35 kHz would miss
+the specification's 9.7 to 10.3 kHz. The model's damped f0 reads high at fast_hot (10.33 kHz against
+10.04 kHz on transistors) because it carries less of the amplifiers' excess phase near 10 kHz than
+the transistors; its undamped frequency, which the logic measures, agrees with the transistors
+within 0.8 % at every corner (model bench).
 
 Recovery with and without the clamps
 ------------------------------------
 
 The recovery bench at tt on the extracted core, input at signal ground and the capacitors preloaded
 to +vdd/2 and -vdd/2, settles within 10 mV of rest in 0.486 ms with the clamps and 0.696 ms without
-them. The mode is not triggered without the clamps either, as the map says.
+them (make hazard of 2026-12-24). At full bias the mode is not triggered without the clamps either,
+as the map says.

@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-The model (model/*.sv, top module ``biquad_model``) is a SystemVerilog description of the filter with
+The model (``model/*.sv``, top module ``biquad_model``) is a SystemVerilog description of the filter with
 its calibration switches, written so that the calibration logic can run against it in Icarus and so
 that long records, which would take hours on transistors, take seconds. It has one module a block,
 and every node moves on one fixed time step (``STEP_S``, 10 ns unless a bench sets another). On each
@@ -143,7 +143,7 @@ slew, rise, fall (V/us)               0.646, 0.638   0.301, 0.297   1.501, 1.506
 tail current, rise, fall (uA)         0.445, 0.440   0.225, 0.222   0.948, 0.952
 Miller capacitor (fF)                 690            749            632
 nulling resistor (kohm)               146            203            95.8
-y: capacitance (fF), conductance (nS) 145, 17.5      137, 10.4      156, 39.4
+y capacitance (fF), conductance (nS)  145, 17.5      137, 10.4      156, 39.4
 y's range (V)                         0.327, 1.199   0.221, 1.080   0.437, 1.318
 output node (fF)                      63             68             55
 second stage: spec (uA)               2.71           2.24           3.29
@@ -201,13 +201,13 @@ It then times the undamped loop at codes 0 and 63 on the model and on the transi
 difference, ``model.fosc_error_pct``, is the row of the specification that holds the two within
 3 %. In the same runs (kHz):
 
-=========  ===================  ===================  ===============
-corner     code 0, model / tr.  code 63, model / tr. error (%)
-=========  ===================  ===================  ===============
-tt         15.805 / 15.701      5.735 / 5.719        +0.67, +0.27
-slow_cold  10.309 / 10.248      3.747 / 3.738        +0.59, +0.25
-fast_hot   26.795 / 26.598      9.715 / 9.686        +0.74, +0.30
-=========  ===================  ===================  ===============
+=========  =====================  =====================  ===============
+corner     code 0, model / tr.    code 63, model / tr.   error (%)
+=========  =====================  =====================  ===============
+tt         15.805 / 15.701        5.735 / 5.719          +0.67, +0.27
+slow_cold  10.309 / 10.248        3.747 / 3.738          +0.59, +0.25
+fast_hot   26.795 / 26.598        9.715 / 9.686          +0.74, +0.30
+=========  =====================  =====================  ===============
 
 The transistors' loop runs with the comparator disabled, because its switching stopped the run at
 slow_cold (see the failure log). The transistors' loop settles at 0.262 to 0.264 V on its clamps

@@ -158,7 +158,8 @@ def hazard_map(model_path, transistor_path, out):
         axis.set_xlabel("bias scale")
         axis.set_title(title, fontsize=9)
         axis.grid(True, alpha=0.3)
-        axis.invert_yaxis()
+    # The axes share y, so one inversion turns both
+    axes[0].invert_yaxis()
     legend_marks(axes[0])
     figure.text(0.5, 0.01, "upper mark of each row: transistors; lower, larger mark: model", ha="center", fontsize=8)
     save(figure, out)

@@ -4,6 +4,8 @@ The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for t
 
 Two-integrator loops have a stationary nonlinear oscillation, held up by amplifier saturation and slew, that neither an AC analysis nor a transient from the operating point shows. We keep the amplifiers out of that region with a MOS clamp across each integrator capacitor. Power-up calibration runs the loop undamped on purpose and binary-searches a 6-bit capacitor code against a 1 MHz clock, so the clamps are exercised at every power-up.
 
+At its own bias the filter returns to rest after an opposite-rail preload and after a 0.5 V burst, with or without the clamps. The hazard record (Oscillatory mode and the clamps) maps where the mode lives on transistors: with the whole bias divided, the filter locks at an eighth of it at tt and a quarter at slow_cold, and not down to a twelfth at fast_hot, the same with and without the clamps, because an amplifier's class-A sink runs short before the clamps reach their knee. A class-AB output stage, which lets the clamps set that border, is the next change of the design.
+
 On a fresh machine with the EDA image (see Build and test), the first command runs the calibrated filter at tt from power-up with its logic on the drawn core and prints its figures, and the second runs the project's tests and the sign-off:
 
 ```

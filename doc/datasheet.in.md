@@ -72,7 +72,7 @@ Recovery at tt from integrator capacitors preloaded to opposite rails, with and 
 
 ![Recovery](images/recovery.png)
 
-Map of the oscillatory mode on the model (make hazard run), which the hazard record (Oscillatory mode and the clamps, section Where the mode lives) explains:
+Map of the oscillatory mode on the transistors and on the model, from the runs that the hazard record (Oscillatory mode and the clamps, section Where the mode lives) names and explains:
 
 ![Map of the mode](images/hazard_map.png)
 
