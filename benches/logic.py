@@ -25,9 +25,8 @@ C_LSB_F = 0.28e-12
 
 # Model parameters
 # The model bench fitted these on the extracted core at tt, slow_cold and
-# fast_hot (signoff sim signoff/biquad.toml model --corner CORNER -j 1 of
-# 2026-12-25, with the two-stage amplifier model, on the tree of commit
-# fc0714e). TYPICAL holds the tt fit, which every case starts from. Each end
+# fast_hot (make hazard's model step of 2026-12-25 on commit 1ae0af1).
+# TYPICAL holds the tt fit, which every case starts from. Each end
 # of SPAN lies a little beyond the lowest or the highest of the three fits.
 # The output's upper limit sits 20 mV below the fitted one at each end, and
 # its lower limit, fitted within 0.1 mV of vss, spans 0 to 20 mV; y's upper

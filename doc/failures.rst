@@ -291,3 +291,14 @@ The map first checked each lock with a 30 mV preload by .ic. The operating point
 The clamp bench could not read the knee at a divided bias
 ---------------------------------------------------------
 At a quarter of the whole bias clamp_dc stopped with "the clamp never passes -100 nA", because its divided amplifier ran short of sink current before the clamp carried 100 nA. The map's copy of the bench feeds the clamps' gates from the divided bias cell and runs its amplifiers and vcm from an undivided copy, and reads 0.376 and 0.366 V at tt.
+
+The model's lock frequency at tt
+--------------------------------
+The model's map finds the transistors' first locking scale everywhere and every lock's amplitude within 20 %, but at the first lock at tt (whole bias at an eighth) its frequency reads 6.80 kHz against 7.34 kHz clamped and 6.61 against 7.28 kHz unclamped, and 3.94 against 4.88 kHz at a twelfth. The model's period runs 11 us long, mostly in the half where the inverter is short (85 against 77 us), with the same state at the shortage's start and end but larger slow states (v2 peaks at 0.314 against 0.287 V). Four attempts were recorded, each judged on the model's map points at tt and slow_cold:
+
+1. The first stage's range on its net current instead of on its push and pull: 6.58 kHz at tt, an eighth, clamped. The split into push and pull gave 6.80 kHz and stays.
+2. The block values measured at an eighth of the bias instead of the power laws through full and a quarter: 6.89 kHz.
+3. A 10 ns step instead of 20 ns: 0.2 % on the lock.
+4. The first stage's transconductance corrected for the load of the gain run. The bench takes the open-loop GBW into one core resistor as gm/C_Miller, but the second stage's gain into that load is only about 53 at full bias, 17 at a quarter and 9 at an eighth, so the fitted first stage is 4.5 % weak at full bias and about 10 % at an eighth (a fit of each summing node against its Miller current reads 14 to 17 % more transconductance on transistors than on the model at tt, an eighth). Solving the model's own nodes under that load brought every tt lock within 2.2 % except a twelfth (-9.2 %), with model_agreement met at every corner, but moved slow_cold at a quarter, clamped, to +6.8 % and -15 % in amplitude and lost the locks at a third and a quarter of the amplifiers' bias alone at slow_cold. There integrator 1 runs short against its clamp on transistors (n1 60 mV off vcm, y1 at 1.06 V) while the model's does not, so a second lag that the model lacks had hidden the first error. The change was not kept.
+
+The model therefore stays as in attempts 1 to 3, and the frequency at the first lock at tt stays open, 7 to 9 % low.

@@ -528,7 +528,10 @@ a sixth at tt, clamped. It is low at tt with the whole bias divided and below th
 At tt with the whole bias at a twelfth, unclamped, the burst ends locked on transistors (281 mV at
 4.75 kHz) and held at +595 mV on the model; after the opposite-rail preload both are held. The
 frequency at the first lock at tt is therefore the one figure of the model's map that misses, by
-7 to 9 %. The attempts to close it are in the failure log. The model's own 30 mV start grows or
+7 to 9 %. The failure log (The model's lock frequency at tt) traces most of it to the first
+stage's transconductance, which the model bench reads from a loaded open loop and so fits 4.5 %
+weak at full bias and about 10 % at an eighth. Correcting that alone moved slow_cold out of
+agreement, where a lag that the model also lacks had hidden it, so the fit was left as it is. The model's own 30 mV start grows or
 holds wherever the transistors' does and decays wherever theirs decays, at every lock where both
 ran. Below the first lock the two maps differ at one point, slow_cold with the amplifiers' bias
 alone at a sixth, clamped, where the model locks and the transistors decay.

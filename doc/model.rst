@@ -126,9 +126,8 @@ quarter-bias knee where that run finds it. The taps themselves move by a little 
 pull below), because between the replica current and 100 nA the clamp's slope is steeper than its
 decade above the knee.
 
-The fitted values of the model bench runs of 2026-12-25 (``signoff sim signoff/biquad.toml model
---corner CORNER -j 1`` at each corner, on the tree of commit fc0714e with this model) are, at full
-bias:
+The fitted values of ``make hazard``'s model step of 2026-12-25 (``signoff sim signoff/biquad.toml
+model --corner tt,slow_cold,fast_hot -j 3`` on commit 1ae0af1) are, at full bias:
 
 ====================================  =============  =============  =============
 parameter                             tt             slow_cold      fast_hot
