@@ -248,7 +248,7 @@ Results come from the schematic unless a row names another run. Rows 1 to 26 wit
      - serious
      - As row 38.
      - As row 38.
-     - Open, as row 38. The map shows the inverter running short first at every first lock, as the case says.
+     - Open, as row 38. At the first locks at tt and slow_cold the inverter is the first amplifier to run short as v2 rises and stays short longest (54 of 136 us at tt), and the clamps carry at most 29 nA.
    * - 40
      - The replica currents pull the divider taps about 50 mV toward vcm and fall with the bias, so the knee moves outward (near 0.37 V at a quarter of the bias at tt), while the model's clamp kept its 100 nA knee and its knee voltage at every bias scale.
      - serious
@@ -272,4 +272,4 @@ Results come from the schematic unless a row names another run. Rows 1 to 26 wit
      - serious
      - A transistor map in ``make hazard`` over both ways of dividing the bias, the three corners, with and without the clamps, two triggers and a small start at every lock, with the knee in place and the sink current left. The model's amplifier carries its first stage's output y with its own range and the Miller capacitor between y and the output, and its clamp follows the bias scale.
      - ``make hazard``'s transistor map of commit 1136d91 and the model's map against it, in the hazard record (Where the mode lives, What holds the mode up, The model against the transistors)
-     - Partly met. The transistor map finds the first lock at an eighth of the whole bias at tt (30 mV start grows, a linear instability on the extracted amplifiers), a quarter at slow_cold (30 mV start decays, the nonlinear mode) and none down to a twelfth at fast_hot, the same with and without the clamps, so the margin is 8, 4 and above 12. The inverter runs short first at every first lock, and the clamps stay below their knee. The model's map finds the same first locking scale at all 12 corners, ways and clampings, and every amplitude within 20 %, but the frequency within 5 % at only 17 of the 30 locks. At the first lock at tt it reads 7 to 9 % low; that figure stays open, with its attempts in the failure log.
+     - Partly met. The transistor map finds the first lock at an eighth of the whole bias at tt (30 mV start grows, a linear instability on the extracted amplifiers), a quarter at slow_cold (30 mV start decays, the nonlinear mode) and none down to a twelfth at fast_hot, the same with and without the clamps, so the margin is 8, 4 and above 12. At the first locks at tt and slow_cold the inverter runs short first and longest, and the clamps stay below their knee. The model's map finds the same first locking scale at all 12 corners, ways and clampings, and every amplitude within 20 %, but the frequency within 5 % at only 17 of the 30 locks. At the first lock at tt it reads 7 to 9 % low; that figure stays open, with its attempts in the failure log.

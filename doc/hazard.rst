@@ -73,19 +73,19 @@ bias, with the margin as the ratio of the full bias to that scale:
 Amplitudes are v2 about vcm, half its peak-to-peak swing. The clamps do not move the border at any
 corner. With the whole bias divided, slow_cold at a quarter is the nonlinear mode proper, since the
 30 mV start decays there while both triggers lock. At tt an eighth is already linearly unstable on
-the extracted amplifiers, because the 30 mV start grows, slowly (from 20 to 27 mV over 8 ms) with
-the clamps and into the large mode without them. With the amplifiers' bias alone divided every
-lock is linear as well. The wider diode divides the amplifiers' current by more than K: their sinks
-carry 9.5, 4.5 and 16 times less than at full bias at the first locks at tt, slow_cold and
-fast_hot, against 7.2 and 3.8 times less at the whole-bias locks, so in current the border lies
-lower with the knee at its full-bias place. Below the first lock the filter either locks at a
-lower frequency (4.4 to 5.9 kHz from a sixth to a twelfth of the whole bias) or is held near a
-rail. Four runs at slow_cold with the whole bias at an eighth and a twelfth, clamped,
-failed because no operating point at rest was found (gmin and source stepping failed), so their
-burst and 30 mV start are missing.
+the extracted amplifiers, because the 30 mV start grows there, slowly, from 35 to 54 mV of v2 over
+8 ms with and without the clamps. With the amplifiers' bias alone divided every lock is linear as
+well. The wider diode divides the amplifiers' current by more than K: their sinks carry 9.5, 4.5
+and 16 times less than at full bias at the first locks at tt, slow_cold and fast_hot, against 7.2
+and 3.8 times less at the whole-bias locks, so in current the border lies lower with the knee at
+its full-bias place. Below the first lock the filter either locks at a lower frequency (4.4 to 5.9
+kHz from a sixth to a twelfth of the whole bias) or is held off rest, near the clamps' knee with
+them and near a rail without them. Four runs at slow_cold with the whole bias at an eighth and a
+twelfth, clamped, failed because no operating point at rest was found (gmin and source stepping
+failed), so their burst and 30 mV start are missing.
 
 Each lock has every amplifier's sink fully used at its peak: the source legs' current falls to
-zero (0 to 2 % of the sink current left). The knee moves outward as the whole bias falls, because
+zero (0 to 3 % of the sink current left). The knee moves outward as the whole bias falls, because
 the replica currents that pull the divider taps toward vcm fall with it:
 
 .. list-table::
@@ -450,23 +450,26 @@ What holds the mode up
 .. image:: images/hazard_cycle.png
 
 The plot shows one period of v2 at the first clamped lock at tt (whole bias at an eighth) and at
-slow_cold (a quarter). In both, the inverter runs short first. As v2 rises past about 0.12 V, the
-inverter's sink (0.31 uA at tt, 0.32 uA at slow_cold) can no longer carry the current of R33 and
-R31, whose far ends sit on virtual grounds. Its source legs turn off, its first stage drives y to
-the supply, and the Miller node z follows y within a few millivolts, so the output is left to the
-sink alone. v3 then stays flat near -0.11 V at tt (-0.16 V at slow_cold) for 54 us of the 136 us
-period (42 of 116 us at slow_cold), while its summing node n3 leaves vcm by up to 92 mV. When v2
-turns down, y comes off the supply within about 8 us and v3 swings through late. Integrator 2 runs
-short the same way near its negative peak (22 us at tt, 10 us at slow_cold), and integrator 1
-after it (32 and 24 us). Each amplifier thus spends part of every cycle with its first stage
-saturated and its Miller capacitor held, and the lag it adds on the way back is what cancels the
-damping of RQ. The amplitude is set by where the sinks run short, not by the clamps, which stay
-below their 100 nA knee all the way (1.7 nA at most at tt, 29 nA at slow_cold), because at these
-scales the knee has moved out to 0.40 V and 0.35 V while the capacitors swing 0.29 and 0.30 V.
+slow_cold (a quarter). In both, the inverter is the first to run short as v2 rises, and it stays
+short longest. As v2 rises past about 0.12 V, the inverter's sink (0.31 uA at tt, 0.32 uA at
+slow_cold) can no longer carry the current of R33 and R31, whose far ends sit on virtual grounds.
+Its source legs turn off, its first stage drives y to the supply, and the Miller node z follows y
+within a few millivolts, so the output is left to the sink alone. v3 then stays flat near -0.11 V
+at tt (-0.16 V at slow_cold) for 54 us of the 136 us period (42 of 116 us at slow_cold), while its
+summing node n3 leaves vcm by up to 92 mV. When v2 turns down, y comes off the supply within about
+8 us and v3 swings through late. Integrator 2 runs short the same way near its negative peak (22 us
+at tt, 10 us at slow_cold), and integrator 1 after it (32 and 24 us). Each amplifier thus spends
+part of every cycle with its first stage saturated and its Miller capacitor held, and we read the
+lag this adds on the way back as what makes up for the damping of RQ, since the model, which
+carries that lag through its node y, locks at the same scales. The amplitude is set by where the
+sinks run short, not by the clamps, which stay below their 100 nA knee all the way (1.7 nA at most
+at tt, 29 nA at slow_cold), because at these scales the knee has moved out to 0.40 V and 0.35 V
+while the capacitors swing 0.29 and 0.30 V.
 
 The amplifiers' bias alone at an eighth at tt behaves differently: the 30 mV start grows within
 half a millisecond into a 3.1 kHz oscillation of 227 mV, the same as after both triggers, so there
-the poles themselves have left the left half-plane, at a third of f0.
+the rest state itself is unstable, and what it grows into runs at a third of f0 with every sink
+used up.
 
 The model against the transistors
 ---------------------------------

@@ -35,7 +35,7 @@ Each command sets the machine up first (scripts/setup.sh, once a build folder), 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 on commit 8efdb3a (`.ci/run`, 20 minutes on 8 cores). The clean-clone runs of commit 62bc9e6, which lacked only the two calibration-sequence rows and gave the same figures, took 25 minutes on 8 cores and 57 minutes restricted to two cores with `taskset -c 0,1`. The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics. That run ends in SIGNOFF OPEN, because two rows of the clamp bench stand in the pending list, and its four planted faults are caught. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match).
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit de3d78b (`.ci/run`, 28 minutes on 8 cores, of which the model bench takes about 6 minutes a corner and the logic bench 4). The clean-clone runs of commit 62bc9e6, which lacked only the two calibration-sequence rows and gave the same figures, took 25 minutes on 8 cores and 57 minutes restricted to two cores with `taskset -c 0,1`. The filter's figures are from `signoff run signoff/biquad.toml` with the amplifiers, clamps and bias extracted from their drawn layout (capacitance only) and the trim arrays, comparator and kit cells from their schematics. That run ends in SIGNOFF OPEN, because two rows of the clamp bench stand in the pending list, and its four planted faults are caught. Each figure is the worst over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The core's figures are from `signoff run signoff/core.toml` in the same run, on the extracted cells, which ended in SIGNOFF PASS (DRC 0, LVS match).
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-25 on commit 8ef
 | tone gain at 10 kHz after calibration | within 1 dB | +0.389 dB | calibration.gain_db |
 | calibration, power-up to within 10 mV of rest | at most 4 ms | 2.872 ms | calibration.settle_ms |
 | recovery from a preload to opposite rails | at most 2 ms | 0.493 ms | recovery.settle_ms |
-| undamped frequency, model against transistors | within 3 % | +0.854 % | model.fosc_error_pct |
+| undamped frequency, model against transistors | within 3 % | +0.742 % | model.fosc_error_pct |
 | supply current, calibrated, clock stopped, tt | at most 18 uA (9 uA stretch) | 9.088 uA | calibration.idd_ua |
 | output noise, 10 Hz to 100 kHz, 27 C and 85 C | at most 200 uVrms | 136.7 uVrms | noise.out_uvrms |
 | phase margin, each amplifier in place, codes 0 and 63 | at least 55 deg | 65.2 deg | stability.pm_deg |
