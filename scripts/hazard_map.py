@@ -127,8 +127,19 @@ def sensed_core(out, clamped):
     return write(os.path.join(out, "biquad_core_%s.spice" % ("clamped" if clamped else "unclamped")), text)
 
 
-def configuration(out, name, core, bias, amplifier):
+def variant_configuration(bias, amplifier):
+    """The filter's configuration with the divided bias cell and the named amplifier as its
+    schematics, and without its faults."""
     config = read("signoff/biquad.toml")
+    for cell, path in (("bias", bias), ("ota", amplifier)):
+        block = '[[cell]]\nname = "%s"\nlayout = "build/gds/%s.gds"\n' % (cell, cell)
+        if block not in config:
+            raise MapError("the configuration's %s cell is not laid out as this variant expects" % cell)
+        config = config.replace(block, '[[cell]]\nname = "%s"\nschematic = "%s"\n' % (cell, path))
+    return config.split("\n[[fault]]")[0]
+
+
+def configuration(out, name, core, bias, amplifier):
     deck = read("benches/hazard_lock.sp")
     for old, new in ((".include cells/biquad_core.spice\n", ".include %s\n" % core),
                      (".include trim_code.inc\n", ".include %s\n" % os.path.join(ROOT, "benches", "trim_code.inc")),
@@ -138,12 +149,7 @@ def configuration(out, name, core, bias, amplifier):
             raise MapError("the lock-check deck has no line %r" % old.strip())
         deck = deck.replace(old, new)
     deck_path = write(os.path.join(out, "hazard_lock_%s.sp" % name), deck)
-    for cell, path in (("bias", bias), ("ota", amplifier)):
-        block = '[[cell]]\nname = "%s"\nlayout = "build/gds/%s.gds"\n' % (cell, cell)
-        if block not in config:
-            raise MapError("the configuration's %s cell is not laid out as this variant expects" % cell)
-        config = config.replace(block, '[[cell]]\nname = "%s"\nschematic = "%s"\n' % (cell, path))
-    config = config.split("\n[[fault]]")[0]
+    config = variant_configuration(bias, amplifier)
     config += '\n[[bench]]\nname = "hazard_lock"\ndeck = "%s"\nminutes = 30\n' % deck_path
     return write(os.path.join(out, "hazard_%s.toml" % name), config)
 
@@ -164,15 +170,11 @@ def knee_configuration(out, name, bias, amplifier):
     deck = deck.replace(old, ".include %s\nxbias vcm_divided vbn_divided vgn vgp vdd 0 bias\n"
                         "xbias_undivided vcm vbn vgn_undivided vgp_undivided vdd 0 bias_undivided\n" % full_path)
     deck_path = write(os.path.join(out, "clamp_dc_%s.sp" % name), deck)
-    config = read("signoff/biquad.toml")
-    for cell, path in (("bias", bias), ("ota", amplifier)):
-        block = '[[cell]]\nname = "%s"\nlayout = "build/gds/%s.gds"\n' % (cell, cell)
-        config = config.replace(block, '[[cell]]\nname = "%s"\nschematic = "%s"\n' % (cell, path))
+    config = variant_configuration(bias, amplifier)
     old = 'name = "clamp_dc"\ndeck = "benches/clamp_dc.sp"\n'
     if old not in config:
         raise MapError("the configuration's clamp bench is not as this variant expects")
     config = config.replace(old, 'name = "clamp_dc"\ndeck = "%s"\n' % deck_path)
-    config = config.split("\n[[fault]]")[0]
     return write(os.path.join(out, "knee_%s.toml" % name), config)
 
 
@@ -215,16 +217,6 @@ def signoff_sim(config, bench, corner, folder, at):
     return figures
 
 
-def crossings(time, value):
-    """Times of the rising zero crossings, interpolated."""
-    found = []
-    for index in range(1, len(time)):
-        if value[index - 1] < 0 <= value[index]:
-            share = -value[index - 1] / (value[index] - value[index - 1])
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
-
-
 def window(columns, start, stop):
     keep = [index for index, t in enumerate(columns["time"]) if start <= t <= stop]
     return {name: [values[index] for index in keep] for name, values in columns.items()}
@@ -244,7 +236,7 @@ def measure(table):
     deviation = [v - c for v, c in zip(late["v2"], late["v(vcm)"])]
     before = [abs(v - c) for v, c in zip(early["v2"], early["v(vcm)"])]
     high, low = max(deviation), min(deviation)
-    rises = crossings(late["time"], deviation)
+    rises = [when for when, _ in model.cycles_of(late["time"], late["v2"], late["v(vcm)"])]
     result = {"v2_high_mv": 1e3 * high, "v2_low_mv": 1e3 * low}
     if len(rises) >= 2 and (high - low) / 2 > LOCK_V and max(abs(high), abs(low)) >= 0.95 * max(before):
         result["verdict"] = "locked"
