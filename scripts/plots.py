@@ -16,6 +16,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import simulate  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import hazard_record  # noqa: E402
+
 SIZE = (6.0, 3.6)
 DPI = 110
 CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -123,13 +126,9 @@ def hazard_map(model_path, transistor_path, out):
         model = json.load(handle)["points"]
     with open(transistor_path) as handle:
         transistors = json.load(handle)
-    small = {(p["way"], p["divider"], p["corner"], p["clamped"]): p for p in transistors["small"]
-             if "failed" not in p}
+    grown = hazard_record.linear_marks(transistors)
     for point in transistors["points"]:
-        if "failed" in point:
-            continue
-        key = (point["way"], point["divider"], point["corner"], point["clamped"])
-        if key in small and small[key]["verdict"] != "decays":
+        if (point["way"], point["divider"], point["corner"], point["clamped"]) in grown:
             point["linear"] = "unstable"
     for point in model:
         if point.get("small_preload", "decays") != "decays":
