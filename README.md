@@ -1,6 +1,6 @@
 # wrapsafe biquad
 
-The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for the telemetry path of a power-management chip on IHP SG13G2. It centres at 10 kHz with a Q of 5 and unity gain at f0, runs from one supply of 1.08 V to 1.32 V, and trims its own f0 at power-up.
+The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for the telemetry path of a power-management chip on IHP SG13G2. It centres at 10 kHz with a Q of 5 and unity gain at f0, runs from one supply of 1.08 V to 1.32 V, and trims its own f0 at power-up. The logic finds the capacitor code at each rise of rst_n and then holds it. f0 then follows the temperature coefficient of rhigh (TC1 of −2300 ppm/K in the kit's model), so it stays within 3 % of 10 kHz only near the die temperature at which the calibration ran. A new rise of rst_n calibrates again, and vout does not carry the signal until cal_done rises.
 
 Two-integrator loops have a stationary nonlinear oscillation, held up by amplifier saturation and slew, that neither an AC analysis nor a transient from the operating point shows. We keep the amplifiers out of that region with a MOS clamp across each integrator capacitor. Power-up calibration runs the loop undamped on purpose and binary-searches a 6-bit capacitor code against a 1 MHz clock, so the clamps are exercised at every power-up.
 
@@ -39,12 +39,12 @@ Every figure below comes from the clean-clone CI run of 2026-12-25 on commit de3
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| f0 after calibration | 9.7 to 10.3 kHz | 10.065 kHz | calibration.f0_khz |
+| f0 after calibration, at the calibration's own temperature and supply, 1 MHz clock | 9.7 to 10.3 kHz | 10.065 kHz | calibration.f0_khz |
 | Q, untrimmed | 4.5 to 5.5 | 5.27 | ac.q |
 | Q over 10 mismatch samples at tt | 4.5 to 5.5 | 5.10 | ac.q |
 | tone gain at 10 kHz after calibration, tt | within 0.5 dB | +0.023 dB | calibration.gain_db |
 | tone gain at 10 kHz after calibration | within 1 dB | +0.389 dB | calibration.gain_db |
-| calibration, power-up to within 10 mV of rest | at most 4 ms | 2.872 ms | calibration.settle_ms |
+| calibration, start of a 20 us supply ramp to within 10 mV of rest, rst_n rising 50 us after vdd passes 90 % | at most 4 ms | 2.872 ms | calibration.settle_ms |
 | recovery from a preload to opposite rails | at most 2 ms | 0.493 ms | recovery.settle_ms |
 | undamped frequency, model against transistors | within 3 % | +0.742 % | model.fosc_error_pct |
 | supply current, calibrated, clock stopped, tt | at most 18 uA (9 uA stretch) | 9.088 uA | calibration.idd_ua |
@@ -56,6 +56,8 @@ Every figure below comes from the clean-clone CI run of 2026-12-25 on commit de3
 | violations after detailed routing | 0 | 0 | flow.route_violations |
 | setup slack, slow and fast, 5 % derate | at least 0 | 4.627 ns | flow.setup_slack_ns |
 | hold slack, slow and fast, 5 % derate | at least 0 | 0.117 ns | flow.hold_slack_ns |
+
+f0 after calibration is taken at the corner where the calibration ran, and the code is held from then on, so a die that warms or cools afterwards moves f0 by rhigh's temperature coefficient. f0 after calibration is also proportional to the clock's frequency, because the logic trims the undamped loop to two periods in 200 clocks. The calibration time counts from the start of the supply ramp, and a rise of rst_n later than the bench's adds its delay to it.
 
 The supply current includes the calibration logic's leakage, 0.098 uA at tt. That part is an estimate: the calibration bench takes the logic through the flow to its clock tree and reads its leakage with OpenSTA at the kit's Liberty nearest the corner (benches/logic_leakage.py), because in the transient the logic is an Icarus model that draws nothing. At fast_hot the nearest Liberty is at -40 C, so the estimate there is low, and the bench says so.
 
@@ -88,7 +90,7 @@ The plan's own figures, and those that the design review rests on, are project r
 
 The 9 uA stretch row is missed by 0.088 uA. It gates nothing, and signoff prints it as a note. Three recorded attempts to win it back are in the failure log (Supply current stretch with the logic's leakage); the best reached 8.86 uA and was dropped, because the start-up at slow_cold and f0 lost margin. The pending list (signoff/pending) holds the two clamp rows. At slow_cold the first amplifier runs out of sink current when its clamp carries 0.65 uA, so the integrator passes 0.647 uA at 0.39 V against 0.9 uA, and that row waits for the class-AB output stage of the plan. The clamp leakage budget of the plan is out of reach after six recorded attempts (0.213 nA at 0.10 V and 85 C against 0.2 nA). The filter has no memory, so the specification's memory pattern test does not apply.
 
-The datasheet (doc/datasheet.md) was made from the earlier runs that it names, before the logic's leakage and the shorter calibration sequence, and has not been made again from this run.
+The datasheet (doc/datasheet.md) was made from the earlier runs that it names, before the logic's leakage and the shorter calibration sequence, and has not been made again from this run. Those runs released rst_n 50 us after the start of the supply ramp, not 50 us after vdd passes 90 %.
 
 ## Ports
 
@@ -98,8 +100,8 @@ The datasheet (doc/datasheet.md) was made from the earlier runs that it names, b
 | vin | analog in | signal at a DC level of vcm, at most 100 mV peak, source impedance up to 10 kΩ |
 | vout | analog out | band-pass output at a DC level of vcm, load up to 2 pF |
 | vcm | analog out | vdd/2 reference for the signal source. It must carry no current, DC or signal, so a source referred to it buffers it |
-| clk | digital in | 1 MHz calibration clock, which must run from the rise of rst_n until cal_done |
-| rst_n | digital in | asynchronous, low forces the safe state without a clock, and its rise starts a calibration |
+| clk | digital in | 1 MHz calibration clock, which must run from the rise of rst_n until cal_done. f0 after calibration is proportional to its frequency, so a clock error adds to f0's error one for one |
+| rst_n | digital in | asynchronous, low forces the safe state without a clock, and its rise starts a calibration. The calibration time holds for a rise 50 us after vdd passes 90 % on a 20 us ramp, and a later rise adds its delay |
 | cal_done | digital out | high once the code is final and damping is restored |
 | cal_err | digital out | high when a trial saw no oscillation twice |
 | trim[5:0] | digital out | the code in use |

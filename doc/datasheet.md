@@ -2,7 +2,7 @@
 
 <!-- doc/datasheet.md is generated from this template by scripts/datasheet.py; edit the template. -->
 
-The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for the telemetry path of a power-management chip on IHP SG13G2. It centres at 10 kHz with a Q of 5 and unity gain at f0, runs from one supply of 1.08 V to 1.32 V, and draws about 9 uA once calibrated. At power-up its logic runs the loop undamped against a 1 MHz clock and trims a 6-bit capacitor code common to both integrators until the oscillation sits at 10 kHz. A MOS clamp across each integrator capacitor keeps the amplifiers out of saturation and slew, in that trial and after any disturbance.
+The wrapsafe biquad is a self-tuning Tow-Thomas active-RC band-pass filter for the telemetry path of a power-management chip on IHP SG13G2. It centres at 10 kHz with a Q of 5 and unity gain at f0, runs from one supply of 1.08 V to 1.32 V, and draws about 9 uA once calibrated. At power-up its logic runs the loop undamped against a 1 MHz clock and trims a 6-bit capacitor code common to both integrators until the oscillation sits at 10 kHz. A MOS clamp across each integrator capacitor keeps the amplifiers out of saturation and slew, in that trial and after any disturbance. The code is found at each rise of rst_n and then held. f0 then follows the temperature coefficient of rhigh (TC1 of −2300 ppm/K in the kit's model), so it stays within 3 % of 10 kHz only near the die temperature at which the calibration ran. A new rise of rst_n calibrates again, and vout does not carry the signal until cal_done rises.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ The three amplifiers are two-stage Miller OTAs biased from a constant-gm cell on
 
 ## Electrical characteristics
 
-Each cell gives the least, the typical (tt) and the greatest value over the sign-off corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Rows with samples or extra conditions take every sample and condition into the least and greatest value, and the mean of the tt values as typical. "not run" means that the source has no figure for the row; the model covers only the rows that its long records measure.
+Each cell gives the least, the typical (tt) and the greatest value over the sign-off corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Rows with samples or extra conditions take every sample and condition into the least and greatest value, and the mean of the tt values as typical. f0 after calibration is taken at the corner where the calibration ran, with exactly 1 MHz on clk, and is proportional to the clock's frequency, so a clock error adds to f0's error one for one. The calibration time counts from the start of the supply ramp (20 us long on transistors, a step on the model) with rst_n rising 50 us after that start, and a later rise of rst_n adds its delay to it. "not run" means that the source has no figure for the row; the model covers only the rows that its long records measure.
 
 The sources are:
 
@@ -72,8 +72,8 @@ Drawn core, extracted (same run as the filter):
 | vin | analog in | signal at a DC level of vcm, at most 100 mV peak, source impedance up to 10 kΩ |
 | vout | analog out | band-pass output at a DC level of vcm, load up to 2 pF |
 | vcm | analog out | vdd/2 reference for the signal source, which must carry no current, so a source referred to it buffers it |
-| clk | digital in | 1 MHz calibration clock, which must run from the rise of rst_n until cal_done |
-| rst_n | digital in | asynchronous, low forces the safe state without a clock, and its rise starts a calibration |
+| clk | digital in | 1 MHz calibration clock, which must run from the rise of rst_n until cal_done. f0 after calibration is proportional to its frequency, so a clock error adds to f0's error one for one |
+| rst_n | digital in | asynchronous, low forces the safe state without a clock, and its rise starts a calibration. The calibration time holds for a rise 50 us after the start of a 20 us supply ramp, and a later rise adds its delay |
 | cal_done | digital out | high once the code is final and damping is restored |
 | cal_err | digital out | high when a trial saw no oscillation twice |
 | trim[5:0] | digital out | the code in use |
