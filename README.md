@@ -57,7 +57,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-25 on commit de3
 | setup slack, slow and fast, 5 % derate | at least 0 | 4.627 ns | flow.setup_slack_ns |
 | hold slack, slow and fast, 5 % derate | at least 0 | 0.117 ns | flow.hold_slack_ns |
 
-f0 after calibration is taken at the corner where the calibration ran, and the code is held from then on, so a die that warms or cools afterwards moves f0 by rhigh's temperature coefficient. f0 after calibration is also proportional to the clock's frequency, because the logic trims the undamped loop to two periods in 200 clocks. The calibration time counts from the start of the supply ramp, and a rise of rst_n later than the bench's adds its delay to it.
+f0 after calibration follows the clock (clk port below), because the logic trims the undamped loop to two periods in 200 clocks.
 
 The supply current includes the calibration logic's leakage, 0.098 uA at tt. That part is an estimate: the calibration bench takes the logic through the flow to its clock tree and reads its leakage with OpenSTA at the kit's Liberty nearest the corner (benches/logic_leakage.py), because in the transient the logic is an Icarus model that draws nothing. At fast_hot the nearest Liberty is at -40 C, so the estimate there is low, and the bench says so.
 

@@ -26,7 +26,7 @@ The three amplifiers are two-stage Miller OTAs biased from a constant-gm cell on
 
 ## Electrical characteristics
 
-Each cell gives the least, the typical (tt) and the greatest value over the sign-off corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Rows with samples or extra conditions take every sample and condition into the least and greatest value, and the mean of the tt values as typical. f0 after calibration is taken at the corner where the calibration ran, with exactly 1 MHz on clk, and is proportional to the clock's frequency, so a clock error adds to f0's error one for one. The calibration time counts from the start of the supply ramp (20 us long on transistors, a step on the model) with rst_n rising 50 us after that start, and a later rise of rst_n adds its delay to it. "not run" means that the source has no figure for the row; the model covers only the rows that its long records measure.
+Each cell gives the least, the typical (tt) and the greatest value over the sign-off corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Rows with samples or extra conditions take every sample and condition into the least and greatest value, and the mean of the tt values as typical. f0 after calibration is taken at the corner where the calibration ran, with exactly 1 MHz on clk. The calibration time counts from the start of the supply ramp (20 us long on transistors, a step on the model) with rst_n rising 50 us after that start, and a later rise of rst_n adds its delay to it. "not run" means that the source has no figure for the row; the model covers only the rows that its long records measure.
 
 The sources are:
 
